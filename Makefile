@@ -1,0 +1,48 @@
+# ----------------------------------------------------------------------------
+# Makefile -- forquad build, benches and tests
+# ----------------------------------------------------------------------------
+
+PYTHON   ?= python3
+LIBERTY  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+CONFIG   := signoff/forquad.toml
+CORNER   ?= tt
+
+.PHONY: all logic ctrl-sim ac plots test signoff clean
+
+all: logic
+
+# ----------------------------------------------------------------- logic
+
+build/lib/sg13g2_stdcell_typ_1p20V_25C.lib: $(LIBERTY)
+	mkdir -p build/lib
+	cp $< $@
+
+build/logic/fq_ctrl_syn.json: rtl/fq_ctrl.sv scripts/synth_ctrl.ys build/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+	mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -s scripts/synth_ctrl.ys
+
+build/logic/fq_ctrl.sp: build/logic/fq_ctrl_syn.json scripts/ctrl_spice.py
+	$(PYTHON) scripts/ctrl_spice.py $< $(CELLS) $@
+
+logic: build/logic/fq_ctrl.sp
+
+ctrl-sim: rtl/fq_ctrl.sv tb/fq_ctrl_tb.sv
+	mkdir -p build/ctrl_sim
+	iverilog -g2012 -o build/ctrl_sim/fq_ctrl_tb.vvp tb/fq_ctrl_tb.sv rtl/fq_ctrl.sv
+	vvp -n build/ctrl_sim/fq_ctrl_tb.vvp
+
+# ----------------------------------------------------------------- benches
+
+ac: logic
+	signoff sim $(CONFIG) ps_ac --corner $(CORNER)
+	$(PYTHON) scripts/plot_states.py build/signoff/forquad.sim.ps_ac/spec/ps_ac/$(CORNER) doc/plots
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: logic
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,24 @@
+# ----------------------------------------------------------------------------
+# monitor.py -- DC test mode monitor accuracy
+# ----------------------------------------------------------------------------
+
+import numpy as np
+
+from . import MeasurementError
+
+STEPS = 16
+
+
+def monitor_error_pct(monitor, received):
+    """Largest |Imon - Ivga| / Ivga over the test steps, percent.
+
+    monitor: current out of MON in each step; received: current into the
+    control core of the VGA that the step monitors. Both in amperes.
+    """
+    monitor = np.asarray(monitor, dtype=float)
+    received = np.asarray(received, dtype=float)
+    if monitor.shape != (STEPS,) or received.shape != (STEPS,):
+        raise MeasurementError("expected %d steps of monitor and VGA current" % STEPS)
+    if np.any(received <= 0) or not np.all(np.isfinite(monitor)):
+        raise MeasurementError("a VGA current is not positive or a monitor value is not finite")
+    return float(np.max(np.abs(monitor - received) / received) * 100.0)

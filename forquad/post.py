@@ -1,0 +1,164 @@
+# ----------------------------------------------------------------------------
+# post.py -- figures of the forquad benches from ngspice output
+# ----------------------------------------------------------------------------
+"""Print the figures of one bench run as 'name = number' lines.
+
+    python3 -m forquad.post BENCH [RUN_FOLDER]
+
+The run folder defaults to $SIGNOFF_DIR. Every bench first fails on a
+device-limit warning or an error in run.log.
+"""
+
+import csv
+import os
+import sys
+
+import numpy as np
+
+from . import BAND_HZ, CENTRE_HZ, STATES, MeasurementError
+from . import compression, monitor, phase, twoport
+from .ngspice import check_log, read_table, read_values
+
+FREQUENCY_TOLERANCE_HZ = 1e3
+
+
+def _state_tables(folder, stem, names):
+    tables = []
+    rows = None
+    for state in range(STATES):
+        path = os.path.join(folder, "%s_%02d.txt" % (stem, state))
+        table = read_table(path, rows)
+        rows = len(table[next(iter(table))])
+        for name in names:
+            if name not in table:
+                raise MeasurementError("%s lacks column %s" % (path, name))
+        tables.append(table)
+    scale = tables[0][next(iter(tables[0]))]
+    for table in tables[1:]:
+        if not np.allclose(table[next(iter(table))], scale, rtol=0, atol=FREQUENCY_TOLERANCE_HZ):
+            raise MeasurementError("%s tables disagree on their frequencies" % stem)
+    return scale, tables
+
+
+def _frequency_index(frequency, target):
+    index = int(np.argmin(np.abs(frequency - target)))
+    if abs(frequency[index] - target) > FREQUENCY_TOLERANCE_HZ:
+        raise MeasurementError("no point at %.4g Hz" % target)
+    return index
+
+
+def ps_ac(folder):
+    frequency, tables = _state_tables(folder, "ac_state", ("s21", "s11"))
+    band = (frequency >= BAND_HZ[0] - FREQUENCY_TOLERANCE_HZ) & \
+           (frequency <= BAND_HZ[1] + FREQUENCY_TOLERANCE_HZ)
+    _frequency_index(frequency, BAND_HZ[0])
+    _frequency_index(frequency, BAND_HZ[1])
+    centre = _frequency_index(frequency, CENTRE_HZ)
+    s21 = np.array([table["s21"] for table in tables])
+    s11 = np.array([table["s11"] for table in tables])
+    if not np.iscomplexobj(s21) or not np.iscomplexobj(s11):
+        raise MeasurementError("s21 and s11 must be complex columns")
+
+    rms_phase = phase.rms_phase_error(s21[:, band])
+    max_phase = phase.max_phase_error(s21[:, band])
+    rms_gain = phase.rms_gain_error(s21[:, band])
+    return_loss = -20.0 * np.log10(np.abs(s11[:, band]))
+    figures = {
+        "states_ok": phase.states_ok(s21[:, centre]),
+        "rms_phase_error_deg": phase.worst(rms_phase)[0],
+        "max_phase_error_deg": phase.worst(max_phase)[0],
+        "rms_gain_error_db": phase.worst(rms_gain)[0],
+        "mean_gain_db": float(phase.mean_gain(s21[:, centre])[0]),
+        "input_return_loss_db": phase.worst(return_loss.min(axis=0), larger_is_worse=False)[0],
+    }
+
+    # per-state record for the datasheet plots
+    with open(os.path.join(folder, "ps_ac_states.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["state", "gain_db", "phase_deg", "phase_error_deg", "s11_db"])
+        errors = phase.phase_errors(s21[:, centre])[:, 0]
+        for state in range(STATES):
+            writer.writerow([state, "%.4f" % (20 * np.log10(abs(s21[state, centre]))),
+                             "%.4f" % np.degrees(np.angle(s21[state, centre])),
+                             "%.4f" % errors[state],
+                             "%.4f" % (20 * np.log10(abs(s11[state, centre])))])
+    with open(os.path.join(folder, "ps_ac_band.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["frequency_hz", "rms_phase_error_deg", "rms_gain_error_db",
+                         "mean_gain_db", "worst_return_loss_db"])
+        mean = phase.mean_gain(s21[:, band])
+        for index, value in enumerate(frequency[band]):
+            writer.writerow(["%.6g" % value, "%.4f" % rms_phase[index], "%.4f" % rms_gain[index],
+                             "%.4f" % mean[index], "%.4f" % return_loss[:, index].min()])
+    return figures
+
+
+def ps_stab(folder):
+    frequency, tables = _state_tables(folder, "stab_state", ("s11", "s21", "s12", "s22"))
+    if frequency[0] > 0.1e9 + FREQUENCY_TOLERANCE_HZ or frequency[-1] < 50e9 - FREQUENCY_TOLERANCE_HZ:
+        raise MeasurementError("stability sweep must cover 0.1 to 50 GHz")
+    worst = np.inf
+    for table in tables:
+        mu = twoport.mu_factor(table["s11"], table["s12"], table["s21"], table["s22"])
+        worst = min(worst, float(mu.min()))
+    return {"mu_min": worst}
+
+
+def ps_p1db(folder):
+    table = read_table(os.path.join(folder, "p1db.txt"))
+    for name in ("time", "out", "env"):
+        if name not in table:
+            raise MeasurementError("p1db.txt lacks column %s" % name)
+    level, _ = compression.input_p1db(table["time"], table["out"], table["env"], CENTRE_HZ)
+    return {"input_p1db_dbm": level}
+
+
+def ps_power(folder):
+    values = read_values(os.path.join(folder, "power.txt"),
+                         ["power_state_%02d" % state for state in range(STATES)])
+    powers = np.array([values["power_state_%02d" % state] for state in range(STATES)])
+    if np.any(powers <= 0):
+        raise MeasurementError("a state draws no power")
+    return {"supply_power_mw": phase.worst(powers * 1e3)[0]}
+
+
+def ps_monitor(folder):
+    names = ["monitor_%02d" % step for step in range(monitor.STEPS)] + \
+            ["received_%02d" % step for step in range(monitor.STEPS)]
+    values = read_values(os.path.join(folder, "monitor.txt"), names)
+    measured = [values["monitor_%02d" % step] for step in range(monitor.STEPS)]
+    received = [values["received_%02d" % step] for step in range(monitor.STEPS)]
+    return {"monitor_error_pct": monitor.monitor_error_pct(measured, received)}
+
+
+BENCHES = {"ps_ac": ps_ac, "ps_stab": ps_stab, "ps_p1db": ps_p1db,
+           "ps_power": ps_power, "ps_monitor": ps_monitor}
+
+
+def run(bench, folder):
+    if bench not in BENCHES:
+        raise MeasurementError("unknown bench %s" % bench)
+    check_log(os.path.join(folder, "run.log"))
+    return BENCHES[bench](folder)
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("post: no run folder and no SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        figures = run(argv[1], folder)
+    except MeasurementError as error:
+        print("post %s: %s" % (argv[1], error), file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print("%s = %.6g" % (name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,86 @@
+# ----------------------------------------------------------------------------
+# test_ngspice.py -- readers fail on missing, truncated or garbled output
+# ----------------------------------------------------------------------------
+
+import os
+import shutil
+
+import numpy as np
+import pytest
+
+from forquad import MeasurementError, post
+from forquad.ngspice import check_log, read_table, read_values
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def test_complex_columns_are_joined():
+    table = read_table(os.path.join(CASES, "wrdata_complex.txt"))
+    assert table["frequency"][1] == pytest.approx(14.5e9)
+    assert table["s21"][1] == pytest.approx(0.0919504580 - 0.418862781j)
+    assert table["v(in)"][0] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("name", ["wrdata_truncated.txt", "wrdata_garbled.txt",
+                                  "wrdata_empty.txt", "wrdata_nan.txt", "no_such_file.txt"])
+def test_bad_tables_fail(name):
+    with pytest.raises(MeasurementError):
+        read_table(os.path.join(CASES, name))
+
+
+def test_row_count_is_held():
+    with pytest.raises(MeasurementError):
+        read_table(os.path.join(CASES, "wrdata_complex.txt"), rows=4)
+
+
+def test_limit_warning_fails_the_run():
+    with pytest.raises(MeasurementError, match="limit"):
+        check_log(os.path.join(CASES, "log_vce_exceeded.txt"))
+    check_log(os.path.join(CASES, "log_clean.txt"))
+
+
+def test_values_need_every_name():
+    values = read_values(os.path.join(CASES, "values_power.txt"), ["power_state_00"])
+    assert values["power_state_00"] == pytest.approx(0.0321)
+    with pytest.raises(MeasurementError):
+        read_values(os.path.join(CASES, "values_power.txt"), ["power_state_01"])
+
+
+def _ac_folder(tmp_path, drop=None, truncate=None):
+    frequency = np.linspace(13.5e9, 15.5e9, 9)
+    for state in range(64):
+        if state == drop:
+            continue
+        gain = 0.9 * np.exp(1j * np.radians(state * 5.625 + 10))
+        rows = [" frequency s21 s21 s11 s11"]
+        for index, value in enumerate(frequency):
+            if state == truncate and index > 4:
+                break
+            rows.append(" %.8e %.8e %.8e %.8e %.8e" % (value, gain.real, gain.imag, 0.1, 0.0))
+        (tmp_path / ("ac_state_%02d.txt" % state)).write_text("\n".join(rows) + "\n")
+    shutil.copy(os.path.join(CASES, "log_clean.txt"), tmp_path / "run.log")
+    return str(tmp_path)
+
+
+def test_ps_ac_known_answer(tmp_path):
+    figures = post.run("ps_ac", _ac_folder(tmp_path))
+    assert figures["states_ok"] == 64
+    assert figures["rms_phase_error_deg"] == pytest.approx(0, abs=1e-6)
+    assert figures["mean_gain_db"] == pytest.approx(20 * np.log10(0.9), abs=1e-6)
+    assert figures["input_return_loss_db"] == pytest.approx(20.0, abs=1e-6)
+
+
+def test_ps_ac_missing_state_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        post.run("ps_ac", _ac_folder(tmp_path, drop=17))
+
+
+def test_ps_ac_truncated_state_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        post.run("ps_ac", _ac_folder(tmp_path, truncate=40))
+
+
+def test_post_exits_non_zero_on_bad_output(tmp_path, capsys):
+    folder = _ac_folder(tmp_path, drop=0)
+    assert post.main(["post", "ps_ac", folder]) == 1
+    assert "missing" in capsys.readouterr().err
