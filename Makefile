@@ -36,7 +36,7 @@ ctrl-sim: rtl/fq_ctrl.sv tb/fq_ctrl_tb.sv
 
 ac: logic
 	signoff sim $(CONFIG) ps_ac --corner $(CORNER)
-	$(PYTHON) scripts/plot_states.py build/signoff/forquad.sim.ps_ac/spec/ps_ac/$(CORNER) doc/plots
+	$(PYTHON) scripts/plot_states.py build/signoff/forquad.sim.ps_ac/spec/ps_ac/$(CORNER) doc/plots $(CORNER)
 
 test:
 	$(PYTHON) -m pytest -q tests

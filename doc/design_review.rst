@@ -1,0 +1,144 @@
+================================================================================
+forquad design review
+================================================================================
+
+1. Findings
+================================================================================
+
+The plan was reviewed before design work by working concrete cases through
+it by hand: headroom, range, stability and start-up at the worst corner, the
+logic's sequences and the run time of the longest bench. The table below gives
+each finding with its failing case, its severity, the fix that the circuit
+carries and the test or run that covers it. A run named here is a row of
+``signoff run signoff/forquad.toml`` unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The pi-LPF passes DC, so the 50 ohm port (86 ohm through the splitter)
+       shunts the I emitter choke: 2.35 mA on I against 2.0 mA on Q, and 1 V
+       of LNA output cuts the I VGA off.
+     - serious
+     - cap_cmim DC block at RFIN inside fq_qgen.
+     - Block bench ``qgen_dc`` (+1 V on RFIN, no DC at QI or QQ) and the
+       DC block in every ps_ac state. The crossing case with DC on RFIN at
+       the core level is not built yet (listed as ``crossing_rfin_dc``).
+   * - R2
+     - B1 fed only by a current source follows the emitter (k = 0.18 to 0.3),
+       so the RF split is alpha (1 - k) / (1 - alpha k) and state 3 moves by
+       2.1 deg.
+     - serious
+     - Equal cap_cmim bypass of at least 50 Cje on B1 and B2, to one RF
+       ground.
+     - VGA block bench, RF gain ratio against Ictrl / I0v for the 16
+       currents at 14.5 GHz.
+   * - R3
+     - A per-state half-step bound drops states 7, 8, 23, 24 and their images
+       at ss_cold while the 5 deg RMS row passes.
+     - serious
+     - states_ok counts states in order (step above 0 and at most 11.25 deg)
+       with gain within 3 dB of the mean; ps_ac prints max_phase_error_deg.
+     - Rows main_states_tt and main_states; known-answer test
+       ``test_pair_of_states_swapped_drops_states_ok``.
+   * - R4
+     - Nothing holds 3.8 mA at 0.18 V in the S2D tail at ss_cold, and a wide
+       hv NMOS puts 0.5 pF there, so half the output is common mode.
+     - serious
+     - Tail resonated by fq_ind at 14.5 GHz, side current set by a replica
+       mirror on the bases, balun common-mode rejection of at least 20 dB.
+     - S2D and balun block bench: common-mode to differential ratio and
+       driven-side swing at -10 dBm, at ss_cold.
+   * - R5
+     - A Q-limited VGA load (loaded Q about 10) detunes by 3 dB at the
+       capacitor corner, so mean gain is about -4 dB at ss_hot.
+     - serious
+     - Load damped to a loaded Q of 4 or less by an rppd shunt, with Rp and
+       the degeneration of rppd so the resistor corner cancels.
+     - Row mean_gain at every corner. The crossing case (capacitors wcs,
+       HBT typical, hot) is not built yet (listed as ``crossing_cap_wcs``).
+   * - R6
+     - The steering pair reached Vce 1.64 V with swing at ss_cold and 1.8 V
+       at ff_cold, above the kit's 1.6 V.
+     - serious
+     - RF-bypassed rppd drop of 0.25 V feeding the VGA load, B2 a fixed drop
+       below VCC.
+     - Every deck runs with option warn=1 and its post-processing fails the
+       run on a limit warning (``forquad.ngspice.check_log``, tested by
+       ``test_limit_warning_fails_the_run``), at every corner.
+   * - R7
+     - 0.4 dB imbalance gives 0.95 deg RMS, common mode not inverted by the
+       quads up to 1.6 deg, and the VGA input resistance moves from 42.5 to
+       57 ohm at a fixed current.
+     - minor
+     - Phase budget recomputed to 3.5 deg; input resistance held to 47 to
+       53 ohm.
+     - Quadrature generator block bench with loads of 42.5 to 57 ohm.
+   * - R8
+     - At the largest code D2 carries 0.12% of I0, too little margin against
+       an untrimmed sink.
+     - minor
+     - I0v = 1.05 I0.
+     - Row monitor_error_mismatch (a starved D2 shows as a VGA current below
+       the monitor's).
+   * - R9
+     - One tail bias port fed both S2D stages.
+     - minor
+     - Separate IBTI, IBTQ, IBVI and IBVQ.
+     - Row supply_power at tt, checked against the supply budget.
+   * - R10
+     - Copies of up to 1.41 I0 ran in normal mode.
+     - minor
+     - Copies switched off by MONEN outside test mode.
+     - Row supply_power, and the bias block bench (copy leakage with MONEN
+       low).
+   * - R11
+     - Bias nodes settle in about 100 ns while a 14.5 GHz transient needs
+       picosecond steps, which threatens CI time.
+     - minor
+     - Transient benches start from the operating point with the code set;
+       a code change is given 200 ns.
+     - CI run time recorded in the README.
+
+2. Cases of the second review
+================================================================================
+
+Two more cases were found by reading the plan and the specification. Both held
+for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The rows that the specification sets on the extracted core (phase
+       error, gain error, return loss) are judged on schematics. 15 fF more
+       wiring on OUTI than on OUTQ turns the I path by about 9 deg across the
+       120 ohm load and adds about 3.3 deg RMS, and every row still passes.
+     - serious
+     - The VGA pair, swap switch and bias arrays are drawn and their
+       extracted netlists are simulated in ps_ac in the same run, with the
+       figures labelled as extracted.
+     - Not built yet: no cell is drawn. The pending row ``extracted_core``
+       holds the rows open until then.
+   * - S2
+     - mu shows stability only when the circuit has no unstable pole with its
+       ports terminated. A feedback buffer on B2 oscillating at 50 MHz, below
+       the sweep, or a loop between the VGA and the quads with S12 near zero
+       (mu about 1 / abs(S22)) passes the stability row.
+     - serious
+     - A transient without RF input that steps the states and fails when
+       B1, B2, the bias nodes or RFOUT still move after settling, at every
+       corner, and a loop-gain bench for each feedback buffer.
+     - See Section 3.
