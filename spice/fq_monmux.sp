@@ -1,0 +1,15 @@
+* ----------------------------------------------------------------------------
+* fq_monmux.sp -- monitor copy selector
+* ----------------------------------------------------------------------------
+
+.subckt fq_monmux CPI CPQ MONI MONIB MONQ MONQB MON VCC GND
+
+* I copy
+xpi     mon    monib   cpi   vcc  sg13_hv_pmos w=50.00u   l=0.4u  ng=5   as=11.000p   ad=11.000p   ps=62.20u   pd=62.20u $ 40 mV at 200 uA into 1.8 V
+xni     mon    moni    cpi   gnd  sg13_hv_nmos w=10.00u   l=0.45u ng=1   as=3.400p    ad=3.400p    ps=20.68u   pd=20.68u $ low MON levels only
+
+* Q copy
+xpq     mon    monqb   cpq   vcc  sg13_hv_pmos w=50.00u   l=0.4u  ng=5   as=11.000p   ad=11.000p   ps=62.20u   pd=62.20u $ equal to xpi
+xnq     mon    monq    cpq   gnd  sg13_hv_nmos w=10.00u   l=0.45u ng=1   as=3.400p    ad=3.400p    ps=20.68u   pd=20.68u
+
+.ends fq_monmux
