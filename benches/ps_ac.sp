@@ -21,7 +21,7 @@ vp4    p4    0  dc 0
 vp5    p5    0  dc 0
 vtest  test  0  dc 0
 vtck   tck   0  dc 0
-vrst   rst_n vddl dc 0
+vrst   rst_n 0  dc 0
 
 * 50 ohm ports
 vrf    rfsrc 0  dc 0 ac 1

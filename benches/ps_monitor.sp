@@ -31,12 +31,12 @@ xtop rfin rfout iref mon p0 p1 p2 p3 p4 p5 test tck rst_n vcc vddl 0  fq_top
 .control
 * the VGA receives the current of the swap switch that is on
 save i(vmon)
-+ @n.xtop.xcore.xswap.xsai.nsg13_hv_pmos[ids] @n.xtop.xcore.xswap.xsbi.nsg13_hv_pmos[ids]
-+ @n.xtop.xcore.xswap.xsaq.nsg13_hv_pmos[ids] @n.xtop.xcore.xswap.xsbq.nsg13_hv_pmos[ids]
++ @n.xtop.xshift.xcore.xswap.xsai.nsg13_hv_pmos[ids] @n.xtop.xshift.xcore.xswap.xsbi.nsg13_hv_pmos[ids]
++ @n.xtop.xshift.xcore.xswap.xsaq.nsg13_hv_pmos[ids] @n.xtop.xshift.xcore.xswap.xsbq.nsg13_hv_pmos[ids]
 tran 1n 3250n 0 2n
 let imon = i(vmon)
-let ictrli = abs(@n.xtop.xcore.xswap.xsai.nsg13_hv_pmos[ids]) + abs(@n.xtop.xcore.xswap.xsbi.nsg13_hv_pmos[ids])
-let ictrlq = abs(@n.xtop.xcore.xswap.xsaq.nsg13_hv_pmos[ids]) + abs(@n.xtop.xcore.xswap.xsbq.nsg13_hv_pmos[ids])
+let ictrli = abs(@n.xtop.xshift.xcore.xswap.xsai.nsg13_hv_pmos[ids]) + abs(@n.xtop.xshift.xcore.xswap.xsbi.nsg13_hv_pmos[ids])
+let ictrlq = abs(@n.xtop.xshift.xcore.xswap.xsaq.nsg13_hv_pmos[ids]) + abs(@n.xtop.xshift.xcore.xswap.xsbq.nsg13_hv_pmos[ids])
 shell rm -f monitor.txt
 foreach s 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   let t1 = 249e-9 + $s*200e-9

@@ -21,7 +21,7 @@ vp4    p4    0  pulse(0 {vddl} 3199.5n 1n 1n 3199n 6400n)
 vp5    p5    0  pulse(0 {vddl} 6399.5n 1n 1n 6399n 12800n)
 vtest  test  0  dc 0
 vtck   tck   0  dc 0
-vrst   rst_n vddl dc 0
+vrst   rst_n 0  dc 0
 
 * 50 ohm ports
 rsrc   rfin  0  50

@@ -12,24 +12,27 @@ iref   vcc   iref  dc 100u
 rmon   mon   tester  1k
 vmon   tester 0  dc 1.8
 
-* phase word, set per state below
-vp0    p0    0  dc 0
-vp1    p1    0  dc 0
-vp2    p2    0  dc 0
-vp3    p3    0  dc 0
-vp4    p4    0  dc 0
-vp5    p5    0  dc 0
-vtest  test  0  dc 0
-vtck   tck   0  dc 0
-vrst   rst_n vddl dc 0
+* static controls at the level-shifter inputs, set per state below
+vc0    c0    0  dc 0
+vc1    c1    0  dc 0
+vc2    c2    0  dc 0
+vc3    c3    0  dc 0
+vc4    c4    0  dc 0
+vc5    c5    0  dc 0
+vc6    c6    0  dc 0
+vc7    c7    0  dc 0
+vsw    swap  0  dc 0
+vpi    poli  0  dc 0
+vpq    polq  0  dc 0
+vmonen monen 0  dc 0
+vmoni  moni  0  dc 0
+vmonq  monq  0  dc 0
 
 * 50 ohm ports
-vrf1   rfsrc1 0 dc 0 ac 1
-rsrc1  rfsrc1 rfin  50
-vrf2   rfsrc2 0 dc 0 ac 0
-rsrc2  rfsrc2 rfout 50
+vp1    rfin  0  dc 0 ac 1 portnum 1 z0 50
+vp2    rfout 0  dc 0 ac 1 portnum 2 z0 50
 
-xtop rfin rfout iref mon p0 p1 p2 p3 p4 p5 test tck rst_n vcc vddl 0  fq_top
+xdut rfin rfout iref mon c0 c1 c2 c3 c4 c5 c6 c7 swap poli polq monen moni monq vcc vddl 0  fq_shifted
 
 .control
 set wr_singlescale
@@ -39,43 +42,39 @@ let level = v(vddl)
 set high = $&level
 
 foreach n 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
-  let bits = $n
-  let b0 = bits - 2*floor(bits/2)
-  let bits = floor(bits/2)
-  let b1 = bits - 2*floor(bits/2)
-  let bits = floor(bits/2)
-  let b2 = bits - 2*floor(bits/2)
-  let bits = floor(bits/2)
-  let b3 = bits - 2*floor(bits/2)
-  let bits = floor(bits/2)
-  let b4 = bits - 2*floor(bits/2)
-  let bits = floor(bits/2)
-  let b5 = bits - 2*floor(bits/2)
-  let w0 = b0*$high
-  let w1 = b1*$high
-  let w2 = b2*$high
-  let w3 = b3*$high
-  let w4 = b4*$high
-  let w5 = b5*$high
-  alter vp0 dc = $&w0
-  alter vp1 dc = $&w1
-  alter vp2 dc = $&w2
-  alter vp3 dc = $&w3
-  alter vp4 dc = $&w4
-  alter vp5 dc = $&w5
-  alter vrf1 acmag = 1
-  alter vrf2 acmag = 0
-  ac dec 20 0.1e9 50e9
-  let fwd11 = 2*v(rfin) - 1
-  let fwd21 = 2*v(rfout)
-  set forward = $curplot
-  alter vrf1 acmag = 0
-  alter vrf2 acmag = 1
-  ac dec 20 0.1e9 50e9
-  let s11 = {$forward}.fwd11
-  let s21 = {$forward}.fwd21
-  let s22 = 2*v(rfout) - 1
-  let s12 = 2*v(rfin)
+  let word = $n
+  let k = word - 8*floor(word/8)
+  let h = floor(word/8) - 2*floor(word/16)
+  let q0 = floor(word/16) - 2*floor(word/32)
+  let q1 = floor(word/32)
+  let pick = k + h*(7 - 2*k)
+  let wsw = (h + q0 - 2*h*q0)*$high
+  let wpi = (q1 + q0 - 2*q1*q0)*$high
+  let wpq = q1*$high
+  let c0 = (pick = 0)*$high
+  let c1 = (pick = 1)*$high
+  let c2 = (pick = 2)*$high
+  let c3 = (pick = 3)*$high
+  let c4 = (pick = 4)*$high
+  let c5 = (pick = 5)*$high
+  let c6 = (pick = 6)*$high
+  let c7 = (pick = 7)*$high
+  alter vc0 dc = $&c0
+  alter vc1 dc = $&c1
+  alter vc2 dc = $&c2
+  alter vc3 dc = $&c3
+  alter vc4 dc = $&c4
+  alter vc5 dc = $&c5
+  alter vc6 dc = $&c6
+  alter vc7 dc = $&c7
+  alter vsw dc = $&wsw
+  alter vpi dc = $&wpi
+  alter vpq dc = $&wpq
+  sp lin 250 0.1e9 50e9
+  let s11 = s_1_1
+  let s21 = s_2_1
+  let s12 = s_1_2
+  let s22 = s_2_2
   set table = stab_state_{$n}.txt
   wrdata $table s11 s21 s12 s22
   destroy all

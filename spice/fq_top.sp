@@ -4,12 +4,13 @@
 .include spice/fq_core.sp
 .include build/logic/fq_ctrl.sp
 
-.subckt fq_top RFIN RFOUT IREF MON P0 P1 P2 P3 P4 P5 TEST TCK RST_N VCC VDDL GND
+* ------------------------------------------------------------ shifted core
+* Level shifters with the analog core. Benches that hold the controls static
+* drive this level from 1.2 V sources in place of the logic.
 
-* control logic on VDDL
-xctrl  P0 P1 P2 P3 P4 P5 TEST TCK RST_N
-+      CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
-+      SWAP POLIL POLQL MONENL MONIL MONQL VDDL GND  fq_ctrl
+.subckt fq_shifted RFIN RFOUT IREF MON
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
++ SWAP POLIL POLQL MONENL MONIL MONQL VCC VDDL GND
 
 * level shifters to VCC
 xls0   CODE0  NC0    CODEB0 VCC VDDL GND  fq_lshift
@@ -31,4 +32,18 @@ xls13  MONQL  MONQ   MONQB  VCC VDDL GND  fq_lshift
 xcore  RFIN RFOUT IREF MON
 +      CODEB0 CODEB1 CODEB2 CODEB3 CODEB4 CODEB5 CODEB6 CODEB7
 +      MONEN SW SWB POLI POLIB POLQ POLQB MONI MONIB MONQ MONQB VCC GND  fq_core
+.ends fq_shifted
+
+* ------------------------------------------------------------ macro
+
+.subckt fq_top RFIN RFOUT IREF MON P0 P1 P2 P3 P4 P5 TEST TCK RST_N VCC VDDL GND
+
+* control logic on VDDL
+xctrl  P0 P1 P2 P3 P4 P5 TEST TCK RST_N
++      CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
++      SWAP POLIL POLQL MONENL MONIL MONQL VDDL GND  fq_ctrl
+
+xshift RFIN RFOUT IREF MON
++      CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
++      SWAP POLIL POLQL MONENL MONIL MONQL VCC VDDL GND  fq_shifted
 .ends fq_top

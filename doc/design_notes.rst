@@ -1,0 +1,154 @@
+================================================================================
+forquad design notes
+================================================================================
+
+Each design failure met while building the macro is kept here with its cause
+and fix. Figures name the bench that showed them. The block notes (VGA pair
+and loads, RF path, bias and control path) give the figures of each block.
+
+1. Integration
+================================================================================
+
+The table lists the failures met while assembling fq_core and fq_top and
+bringing up the macro benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first ps_ac run at tt found no operating point: gmin and source
+       stepping failed, the transient operating point stopped with
+       timestep too small, and every state voided.
+     - Nodes that only off devices reach (the copy path with MONEN low, the
+       stack nodes of the counter flip-flops) leave the Newton matrix nearly
+       singular from the zero start.
+     - ``rshunt=1e12`` in the sign-off options, 1 pS from every node to
+       ground, below the leakage of the devices themselves. Dynamic gmin
+       stepping then converges every state.
+   * - An operating point of fq_top took 14 s at tt, against 1.3 s for
+       fq_core alone, which made a 64-state sweep about 16 minutes.
+     - About 1500 Newton iterations, most of them in gmin stepping, over
+       roughly 1200 PSP devices with seven internal nodes each; the logic
+       and level shifters are half of them.
+     - Not fixed. ps_ac keeps the logic, as it must. ps_stab and ps_p1db
+       hold the controls at the level-shifter inputs (the ``fq_shifted``
+       level), which removes the logic from their operating points, and
+       ps_stab takes all four S-parameters from one ``sp`` analysis.
+   * - With RST_N high the counter flip-flops have no defined DC state, and
+       their internal latch nodes slowed the operating point further.
+     - A DC operating point of a latch that nothing resets.
+     - ps_ac and ps_power hold RST_N low. The normal-mode decode does not
+       read the counter.
+
+2. VGA pair and loads
+================================================================================
+
+
+The table lists each failure met in the first cut, with its cause and fix.
+The figures in it come from earlier versions of the cells and from
+exploratory decks that were not kept, so they are not reproducible from the
+tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Rin 44.8 ohm at tt and 42.1 to 47.8 ohm over the corners. A fixed
+       2 mA bias spans about 13 ohm over the corners in a bench of the
+       input stage alone
+     - re follows temperature and Re and the HBT emitter resistance follow
+       the process, all in the same direction
+     - Input current made to rise with temperature and with the rppd corner
+       (Vbe multiplier, k = 1.78), Re lowered to 28 ohm
+   * - Gain-ratio error 2.6 % FS at tt, 3.2 % with self-heating off
+     - The RF split follows gm / (1 + gm RE), not gm, and RE * Ic differs
+       between the output and dump transistors away from mid scale
+     - 16 ohm rppd in each core diode emitter
+   * - Phase spread 1.66 deg at tt with 2 pF bypasses
+     - The base bypass impedance takes part in the split
+     - 5 pF bypasses (1.12 deg). An rppd in series with either bypass made
+       the spread worse (1.20 deg on B1, 2.68 deg on B2, tt), and a dump
+       transistor of twice the size raised it to 2.8 deg at ss_hot, so
+       neither is used
+   * - Vce of the base follower 1.61 V (tt) and 1.73 V (ff_cold)
+     - Collector at VCC over an emitter at 0.9 V
+     - 8 kohm rppd in its collector
+   * - B2 moved 86 mV over the codes at ss_cold, output Vce 1.59 V at the
+       smallest code
+     - Follower in moderate inversion
+     - Follower and replica made four times wider (56 mV)
+   * - Load peak above 15.5 GHz and 1.7 dB detuning at ss_hot
+     - Loaded Q near 6 with 0.33 nH
+     - 0.42 nH, 250 fF, 162 ohm shunt for a loaded Q of about 3
+   * - First sweep fed the wrong control currents
+     - ``set units=degrees`` also applies to cos and sin in the deck, and
+       ``>`` in a ``let`` line is read as a redirection
+     - Angles passed in degrees, comparisons written as ``gt`` and ``lt``
+
+
+3. Quadrature generator, S2D and balun
+================================================================================
+
+
+The failures met while designing are listed below with their cause and fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Balun common-mode rejection of 3 to 13 dB across the band, in a
+       nodal model of the lattice with Q 12 coils (numpy, before the SPICE
+       cell was written).
+     - The lattice arms cancel for common mode at 14.5 GHz, so common-mode
+       current sees an open circuit, and coil loss and the quad capacitance
+       turn the large common-mode voltage into output.
+     - Common-mode trap of two 40 fF capacitors and a shared 1.431 nH coil,
+       series-resonant for common mode only. ``fq_balun_cm`` gives 29 dB or
+       more at every corner.
+   * - Side current of 1.47 mA at ss_hot and 2.35 mA at ff_cold against
+       1.91 mA at tt, with the first replica (``fq_s2d_ac``).
+     - The base current (beta 243 at ss_hot) dropped 30 mV across the 5 kohm
+       base resistors and took 12 uA from the pin. The Vbe difference of the
+       mirror (10:1 in current density) also grows with temperature.
+     - 150 kohm in the replica base to cancel both beta terms, and a
+       bypassed 25 ohm rppd under the tail coil, which adds a drop that
+       tracks the replica resistor. The side current now spans 1.72 to
+       2.08 mA.
+   * - Quadrature error of 1.5 deg and 0.24 dB imbalance at tt once the VGA
+       emitter choke was added to the load stand-in (``fq_qgen_sparam``).
+     - The generator had been fitted to a resistive load.
+     - Refitted with the 3.29 nH choke in the load. The error is now
+       0.76 deg and 0.068 dB at tt.
+
+
+4. Bias arrays, swap, monitor mux and level shifter
+================================================================================
+
+
+The table lists the failures met while designing, with their cause and fix.
+
+==========================================  ==============================================  ==============================================
+Failure                                     Cause                                           Fix
+==========================================  ==============================================  ==============================================
+Bias outputs 1.0 to 2.4 % low               Cascode gate too high, mirror devices at        Lower rppd lengthened from 22 to 36 um, Vsd
+                                            0.27 V Vsd against 0.46 V for the reference     now within 0.1 V of the reference
+I0 off by -0.5 to +1.0 % over the corners   Vds of the NMOS input mirror differs by up to   NMOS length raised from 2 to 4 um; the rest
+                                            0.35 V between diode and copy                   cancels in alpha (Section 4.1)
+Main currents 1.3 % low at the end of the   About 190 pF on the gate line and 100 uA in     Reference raised to 200 uA (time constant
+step from code 7 with MONI to code 0 with   the reference gave a 300 ns time constant       150 ns) and the balance array added, so a
+MONQ                                        for the charge that a code change moves         code change moves no net charge; normal-mode
+                                                                                            settle error now 0.02 % at 100 ns
+rppd rejected in a hand-run deck            An rppd instance named with R is read as an     Instances renamed with an X prefix
+                                            ngspice resistor                                 
+"Error getting index" in bias_ratio         A control vector made while an op plot is       Every vector is made before the first op
+                                            current is lost at the next op
+==========================================  ==============================================  ==============================================
+
