@@ -29,8 +29,10 @@ rload  rfout 0  50
 xtop rfin rfout iref mon p0 p1 p2 p3 p4 p5 test tck rst_n vcc vddl 0  fq_top
 
 .control
-* the VGA receives the current of the swap switch that is on
-save i(vmon)
+* the VGA receives the current of the swap switch that is on; B1 and B2 of
+* both VGAs must be still in the last 40 ns of each step
+save i(vmon) v(xtop.xshift.xcore.ctrli) v(xtop.xshift.xcore.ctrlq)
++ v(xtop.xshift.xcore.xvga.b2i) v(xtop.xshift.xcore.xvga.b2q)
 + @n.xtop.xshift.xcore.xswap.xsai.nsg13_hv_pmos[ids] @n.xtop.xshift.xcore.xswap.xsbi.nsg13_hv_pmos[ids]
 + @n.xtop.xshift.xcore.xswap.xsaq.nsg13_hv_pmos[ids] @n.xtop.xshift.xcore.xswap.xsbq.nsg13_hv_pmos[ids]
 tran 1n 3250n 0 2n
@@ -49,6 +51,16 @@ foreach s 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
   else
     meas tran vga avg ictrlq from=$&t0 to=$&t1
   end
+  let r1 = -1
+  let r2 = -1
+  let r3 = -1
+  let r4 = -1
+  meas tran r1 pp v(xtop.xshift.xcore.ctrli) from=$&t0 to=$&t1
+  meas tran r2 pp v(xtop.xshift.xcore.ctrlq) from=$&t0 to=$&t1
+  meas tran r3 pp v(xtop.xshift.xcore.xvga.b2i) from=$&t0 to=$&t1
+  meas tran r4 pp v(xtop.xshift.xcore.xvga.b2q) from=$&t0 to=$&t1
+  let ripple = max(max(r1, r2), max(r3, r4))
+  echo "ripple_$s = $&ripple" >> monitor.txt
   echo "monitor_$s = $&mon" >> monitor.txt
   echo "received_$s = $&vga" >> monitor.txt
 end

@@ -37,6 +37,15 @@ bringing up the macro benches.
        hold the controls at the level-shifter inputs (the ``fq_shifted``
        level), which removes the logic from their operating points, and
        ps_stab takes all four S-parameters from one ``sp`` analysis.
+   * - Mean gain of -3.16 dB at ss_hot against the limit of -3 dB (ps_ac,
+       first cut), with -1.55 dB at ss_cold and +1.91 dB at ff_cold.
+     - The S2D side resistance rises to 70 ohm at ss_hot and the VGA gain
+       at the largest code was 5.35 dB there, each a few tenths of a dB
+       under the gain budget.
+     - VGA load shunt raised from 162 to 200 ohm (Rp 120 to 140 ohm, loaded
+       Q 3.1 to 3.7). The VGA block bench at ss_hot gives 6.25 dB at the
+       largest code, up from 5.35 dB, with the phase spread over the 16
+       currents at 1.64 deg.
    * - With RST_N high the counter flip-flops have no defined DC state, and
        their internal latch nodes slowed the operating point further.
      - A DC operating point of a latch that nothing resets.

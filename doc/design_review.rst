@@ -141,4 +141,30 @@ for the plan.
      - A transient without RF input that steps the states and fails when
        B1, B2, the bias nodes or RFOUT still move after settling, at every
        corner, and a loop-gain bench for each feedback buffer.
-     - See Section 3.
+     - Row settle_ringing (ps_settle) at every corner, and the bias-ripple
+       figure of ps_monitor at every corner, as Section 3 describes. The B2
+       reference is an open-loop source follower, so no loop-gain bench
+       applies.
+
+3. Settling and oscillation benches
+================================================================================
+
+ps_settle holds the controls at the level-shifter inputs and sets the first
+and last state of each half quadrant (16 states) in turn. In each state it
+starts from the operating point, kicks RFIN with a 30 ps pulse of 0.2 V
+through the 50 ohm port, and compares the largest RFOUT voltage from 2 to
+3 ns with the largest from 0.1 to 1.1 ns. A loaded Q of 4 or less decays by
+far more than 40 dB in 2 ns, while an unstable pole or a sustained loop
+reads near or above 0 dB. The row settle_ringing holds the worst state to
+-40 dB at every corner.
+
+ps_monitor steps the codes in test mode through the logic with TCK every
+200 ns and, in the last 40 ns of each step, measures the peak-to-peak
+voltage of B1 and B2 of both VGAs. The row settle_bias holds the largest to
+2 mV at every corner, so a bias loop that rings at tens of MHz, below the
+start of the stability sweep, fails it. The same transient reports the
+monitor accuracy.
+
+Neither bench proves the absence of an unstable pole in every state. The
+kick covers 16 of the 64 states, and the bias transient covers the codes of
+one swap position.

@@ -124,14 +124,37 @@ def ps_power(folder):
 
 def ps_monitor(folder):
     names = ["monitor_%02d" % step for step in range(monitor.STEPS)] + \
-            ["received_%02d" % step for step in range(monitor.STEPS)]
+            ["received_%02d" % step for step in range(monitor.STEPS)] + \
+            ["ripple_%02d" % step for step in range(monitor.STEPS)]
     values = read_values(os.path.join(folder, "monitor.txt"), names)
     measured = [values["monitor_%02d" % step] for step in range(monitor.STEPS)]
     received = [values["received_%02d" % step] for step in range(monitor.STEPS)]
-    return {"monitor_error_pct": monitor.monitor_error_pct(measured, received)}
+    ripple = [values["ripple_%02d" % step] for step in range(monitor.STEPS)]
+    if min(ripple) < 0:
+        raise MeasurementError("a bias ripple measure failed")
+    return {"monitor_error_pct": monitor.monitor_error_pct(measured, received),
+            "bias_ripple_mv": phase.worst(np.array(ripple) * 1e3)[0]}
 
 
-BENCHES = {"ps_ac": ps_ac, "ps_stab": ps_stab, "ps_p1db": ps_p1db,
+SETTLE_STATES = (0, 7, 8, 15, 16, 23, 24, 31, 32, 39, 40, 47, 48, 55, 56, 63)
+
+
+def ps_settle(folder):
+    names = []
+    for state in SETTLE_STATES:
+        names += ["response_%02d" % state, "residual_%02d" % state]
+    values = read_values(os.path.join(folder, "settle.txt"), names)
+    ratios = []
+    for state in SETTLE_STATES:
+        response = values["response_%02d" % state]
+        residual = values["residual_%02d" % state]
+        if response <= 0 or residual < 0:
+            raise MeasurementError("state %02d: no response to the kick" % state)
+        ratios.append(20.0 * np.log10(max(residual, 1e-30) / response))
+    return {"ringing_db": phase.worst(ratios)[0]}
+
+
+BENCHES = {"ps_ac": ps_ac, "ps_settle": ps_settle, "ps_stab": ps_stab, "ps_p1db": ps_p1db,
            "ps_power": ps_power, "ps_monitor": ps_monitor}
 
 

@@ -84,3 +84,32 @@ def test_post_exits_non_zero_on_bad_output(tmp_path, capsys):
     folder = _ac_folder(tmp_path, drop=0)
     assert post.main(["post", "ps_ac", folder]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+def _settle_folder(tmp_path, residual_of=None):
+    lines = []
+    for state in post.SETTLE_STATES:
+        lines.append("response_%02d = 0.05" % state)
+        residual = 5e-7 if state != residual_of else 0.08
+        lines.append("residual_%02d = %g" % (state, residual))
+    (tmp_path / "settle.txt").write_text("\n".join(lines) + "\n")
+    shutil.copy(os.path.join(CASES, "log_clean.txt"), tmp_path / "run.log")
+    return str(tmp_path)
+
+
+def test_settle_known_answer(tmp_path):
+    figures = post.run("ps_settle", _settle_folder(tmp_path))
+    assert figures["ringing_db"] == pytest.approx(-100.0, abs=1e-6)
+
+
+def test_settle_growing_state_is_worst(tmp_path):
+    figures = post.run("ps_settle", _settle_folder(tmp_path, residual_of=39))
+    assert figures["ringing_db"] == pytest.approx(20 * np.log10(0.08 / 0.05), abs=1e-6)
+
+
+def test_settle_missing_state_fails(tmp_path):
+    folder = _settle_folder(tmp_path)
+    text = (tmp_path / "settle.txt").read_text().replace("residual_63 = 5e-07\n", "")
+    (tmp_path / "settle.txt").write_text(text)
+    with pytest.raises(MeasurementError, match="residual_63"):
+        post.run("ps_settle", folder)

@@ -35,9 +35,9 @@ by the emitter resistance of the output and dump transistors, which alone
 gave a gain-ratio error of 2.6 % of full scale at tt.
 
 ``fq_vga_lc`` holds the 3.29 nH emitter chokes (25 ohm loss, INx at 0.02 to
-0.05 V) and, for each output, 0.42 nH in parallel with 250 fF and a 162 ohm
-rppd, which gives Rp of about 120 ohm with the coil loss and a loaded Q of
-about 3. The load is fed from VCC through 134 ohm (0.2 V at full scale) with
+0.05 V) and, for each output, 0.42 nH in parallel with 250 fF and a 200 ohm
+rppd, which gives Rp of about 140 ohm with the coil loss and a loaded Q of
+about 3.7. The load is fed from VCC through 134 ohm (0.2 V at full scale) with
 a 3 pF bypass.
 
 2. Ports and levels
@@ -87,6 +87,11 @@ for the base follower).
 
 4. Block figures
 ================
+
+The figures of this section were made with the first load shunt of 162 ohm
+(Rp 120 ohm). With the 200 ohm shunt now in the cell, the vga_ac run at
+ss_hot gives 6.25 dB at the largest code and a phase spread of 1.64 deg at
+14.5 GHz. The block bench was not rerun at the other corners.
 
 The testbench ``benches/blocks/vga_ac.sp`` drives INI and INQ from 50 ohm
 ports (AC-coupled, so the ports do not shunt the chokes) and feeds IBVx with
