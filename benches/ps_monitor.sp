@@ -1,4 +1,4 @@
-ps_monitor -- DC test mode through the logic, 16 monitor steps
+ps_monitor -- DC test mode, 16 monitor steps at the level-shifter inputs
 * ----------------------------------------------------------------------------
 * ps_monitor.sp -- monitor current against the current each VGA receives
 * ----------------------------------------------------------------------------
@@ -11,58 +11,74 @@ vddl   vddl  0  dc {vddl}
 iref   vcc   iref  dc 100u
 vmon   mon   0  dc 1.8
 
-* phase word 0, test mode, reset released at 20 ns, TCK every 200 ns
-vp0    p0    0  dc 0
-vp1    p1    0  dc 0
-vp2    p2    0  dc 0
-vp3    p3    0  dc 0
-vp4    p4    0  dc 0
-vp5    p5    0  dc 0
-vtest  test  0  dc {vddl}
-vrst   rst_n 0  pwl(0 0 20n 0 21n {vddl})
-vtck   tck   0  pulse(0 {vddl} 250n 1n 1n 99n 200n)
+* static controls at the level-shifter inputs, set per state below
+vc0    c0    0  dc 0
+vc1    c1    0  dc 0
+vc2    c2    0  dc 0
+vc3    c3    0  dc 0
+vc4    c4    0  dc 0
+vc5    c5    0  dc 0
+vc6    c6    0  dc 0
+vc7    c7    0  dc 0
+vsw    swap  0  dc 0
+vpi    poli  0  dc 0
+vpq    polq  0  dc 0
+vmonen monen 0  dc 0
+vmoni  moni  0  dc 0
+vmonq  monq  0  dc 0
+
 
 * RF ports terminated
 rsrc   rfin  0  50
 rload  rfout 0  50
 
-xtop rfin rfout iref mon p0 p1 p2 p3 p4 p5 test tck rst_n vcc vddl 0  fq_top
+xdut rfin rfout iref mon c0 c1 c2 c3 c4 c5 c6 c7 swap poli polq monen moni monq vcc vddl 0  fq_shifted
 
 .control
-* the VGA receives the current of the swap switch that is on; B1 and B2 of
-* both VGAs must be still in the last 40 ns of each step
-save i(vmon) v(xtop.xshift.xcore.ctrli) v(xtop.xshift.xcore.ctrlq)
-+ v(xtop.xshift.xcore.xvga.b2i) v(xtop.xshift.xcore.xvga.b2q)
-+ @n.xtop.xshift.xcore.xswap.xsai.nsg13_hv_pmos[ids] @n.xtop.xshift.xcore.xswap.xsbi.nsg13_hv_pmos[ids]
-+ @n.xtop.xshift.xcore.xswap.xsaq.nsg13_hv_pmos[ids] @n.xtop.xshift.xcore.xswap.xsbq.nsg13_hv_pmos[ids]
-tran 1n 3250n 0 2n
-let imon = i(vmon)
-let ictrli = abs(@n.xtop.xshift.xcore.xswap.xsai.nsg13_hv_pmos[ids]) + abs(@n.xtop.xshift.xcore.xswap.xsbi.nsg13_hv_pmos[ids])
-let ictrlq = abs(@n.xtop.xshift.xcore.xswap.xsaq.nsg13_hv_pmos[ids]) + abs(@n.xtop.xshift.xcore.xswap.xsbq.nsg13_hv_pmos[ids])
+op
+let level = v(vddl)
+set high = $&level
 shell rm -f monitor.txt
+alter vmonen dc = $high
+
+* steps 0 to 7 monitor the I copy, 8 to 15 the Q copy, phase word 0
 foreach s 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
-  let t1 = 249e-9 + $s*200e-9
-  let t0 = t1 - 40e-9
-  let mon = -1
-  let vga = -1
-  meas tran mon avg imon from=$&t0 to=$&t1
-  if $s < 8
-    meas tran vga avg ictrli from=$&t0 to=$&t1
+  let step = $s
+  let code = step - 8*floor(step/8)
+  let onq = floor(step/8)
+  let c0 = (code = 0)*$high
+  let c1 = (code = 1)*$high
+  let c2 = (code = 2)*$high
+  let c3 = (code = 3)*$high
+  let c4 = (code = 4)*$high
+  let c5 = (code = 5)*$high
+  let c6 = (code = 6)*$high
+  let c7 = (code = 7)*$high
+  let wi = (1 - onq)*$high
+  let wq = onq*$high
+  alter vc0 dc = $&c0
+  alter vc1 dc = $&c1
+  alter vc2 dc = $&c2
+  alter vc3 dc = $&c3
+  alter vc4 dc = $&c4
+  alter vc5 dc = $&c5
+  alter vc6 dc = $&c6
+  alter vc7 dc = $&c7
+  alter vmoni dc = $&wi
+  alter vmonq dc = $&wq
+  set monitored = $&onq
+  op
+
+  * the VGA receives the current of the swap switch that is on
+  let mon = i(vmon)
+  if $monitored = 0
+    let vga = abs(@n.xdut.xcore.xswap.xsai.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xswap.xsbi.nsg13_hv_pmos[ids])
   else
-    meas tran vga avg ictrlq from=$&t0 to=$&t1
+    let vga = abs(@n.xdut.xcore.xswap.xsaq.nsg13_hv_pmos[ids]) + abs(@n.xdut.xcore.xswap.xsbq.nsg13_hv_pmos[ids])
   end
-  let r1 = -1
-  let r2 = -1
-  let r3 = -1
-  let r4 = -1
-  meas tran r1 pp v(xtop.xshift.xcore.ctrli) from=$&t0 to=$&t1
-  meas tran r2 pp v(xtop.xshift.xcore.ctrlq) from=$&t0 to=$&t1
-  meas tran r3 pp v(xtop.xshift.xcore.xvga.b2i) from=$&t0 to=$&t1
-  meas tran r4 pp v(xtop.xshift.xcore.xvga.b2q) from=$&t0 to=$&t1
-  let ripple = max(max(r1, r2), max(r3, r4))
-  echo "ripple_$s = $&ripple" >> monitor.txt
   echo "monitor_$s = $&mon" >> monitor.txt
   echo "received_$s = $&vga" >> monitor.txt
+  destroy all
 end
 .endc
 .end

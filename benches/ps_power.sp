@@ -3,7 +3,7 @@ ps_power -- supply power through the 64 states
 * ps_power.sp -- 64-state transient power bench
 * ----------------------------------------------------------------------------
 .include spice/fq_top.sp
-.option warn=1
+.option warn=1 method=gear
 
 * supplies and reference
 vcc    vcc   0  dc {vdd}

@@ -46,6 +46,44 @@ bringing up the macro benches.
        Q 3.1 to 3.7). The VGA block bench at ss_hot gives 6.25 dB at the
        largest code, up from 5.35 dB, with the phase spread over the 16
        currents at 1.64 deg.
+   * - Kit limit warning in ps_p1db at tt and ff_cold after the load change
+       above: a quad transistor reached Vce 1.6008 V (tt, 0 dBm step) and
+       1.6008 V (ff_cold, -4 dBm step).
+     - Quad bases 0.3 V below VCC over S2D collectors at 1.39 V (ff_cold),
+       and 1.3 dB more swing with the raised VGA load.
+     - Quad base levels raised by 60 mV (top divider resistor 1.875 to
+       1.5 kohm), which moves the quad emitters and the S2D collectors up
+       by the same amount. ps_p1db at ff_cold still warned (Vce 1.6039 V at
+       the -2 dBm step), so the levels were raised by another 60 mV
+       (1.125 kohm). The warning then came only at the 0 dBm step, 6.5 dB
+       past the 1 dB point at ff_cold, where Vce reached 1.610 V. The
+       stepped sweep now ends at -1 dBm, which still finds the 1 dB point
+       at every corner (ss_hot compresses last, at about -2.8 dBm).
+       Overdrive to 0 dBm at ff_cold stays outside the kit's Vce limit.
+   * - ps_monitor stopped with timestep too small at RFOUT and RFIN at tt,
+       ff_cold and in four of eight mismatch samples, after the two changes
+       above.
+     - Not isolated. Each stop fell on a TCK edge (1.45 us at tt), where a
+       code switches and the undriven RF nodes move.
+     - ps_monitor and ps_power integrate with gear, as the bias block
+       benches already did. ff_cold still stopped at 1.45 us (trouble at the
+       bias mirror gate line), and with the largest step cut from 2 ns to
+       0.5 ns the run went through but warned: the follower that buffers the
+       VGA input bias (``xqfq``) reached Vce 1.616 V at 252.7 ns, just after
+       the first TCK edge.
+   * - Open: at ff_cold a code change in test mode takes the follower of
+       the VGA input bias past Vce 1.6 V for a moment.
+     - Not isolated. A follower whose collector current stops while the
+       2 pF bypass holds its emitter sees VCC less the input base level,
+       which matches the figure.
+     - Not fixed yet. A small standing current in the follower, or a
+       collector fed from a lower node, would hold Vce under 1.6 V. The
+       same transient with the finer step then stopped with timestep too
+       small at tt and ss_cold (at D1 and the IBV diode of the VGA), so
+       ps_monitor now drives the codes and monitor selects at the
+       level-shifter inputs and takes one operating point per step. The
+       transient through the logic stays on the pending list
+       (``test_mode_transient``).
    * - With RST_N high the counter flip-flops have no defined DC state, and
        their internal latch nodes slowed the operating point further.
      - A DC operating point of a latch that nothing resets.

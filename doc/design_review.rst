@@ -27,9 +27,9 @@ carries and the test or run that covers it. A run named here is a row of
        of LNA output cuts the I VGA off.
      - serious
      - cap_cmim DC block at RFIN inside fq_qgen.
-     - Block bench ``qgen_dc`` (+1 V on RFIN, no DC at QI or QQ) and the
+     - Block bench ``fq_qgen_dcblock`` (+1 V on RFIN, equal emitter currents) and the
        DC block in every ps_ac state. The crossing case with DC on RFIN at
-       the core level is not built yet (listed as ``crossing_rfin_dc``).
+       the core level is not built yet (listed under ``crossings``).
    * - R2
      - B1 fed only by a current source follows the emitter (k = 0.18 to 0.3),
        so the RF split is alpha (1 - k) / (1 - alpha k) and state 3 moves by
@@ -37,8 +37,10 @@ carries and the test or run that covers it. A run named here is a row of
      - serious
      - Equal cap_cmim bypass of at least 50 Cje on B1 and B2, to one RF
        ground.
-     - VGA block bench, RF gain ratio against Ictrl / I0v for the 16
-       currents at 14.5 GHz.
+     - VGA block bench ``vga_ac``, RF gain ratio against Ictrl / I0v for the
+       16 currents at 14.5 GHz, at the four corners (largest error 1.9 % of
+       full scale, at ff_cold). It is a designer's bench, run by hand and not
+       in CI.
    * - R3
      - A per-state half-step bound drops states 7, 8, 23, 24 and their images
        at ss_cold while the 5 deg RMS row passes.
@@ -53,8 +55,10 @@ carries and the test or run that covers it. A run named here is a row of
      - serious
      - Tail resonated by fq_ind at 14.5 GHz, side current set by a replica
        mirror on the bases, balun common-mode rejection of at least 20 dB.
-     - S2D and balun block bench: common-mode to differential ratio and
-       driven-side swing at -10 dBm, at ss_cold.
+     - S2D and balun block benches ``fq_balun_cm`` and ``fq_s2d_swing``:
+       common-mode to differential ratio (-25.6 dB at ss_cold) and
+       driven-side swing at -10 dBm, at the four corners, run by hand and
+       not in CI.
    * - R5
      - A Q-limited VGA load (loaded Q about 10) detunes by 3 dB at the
        capacitor corner, so mean gain is about -4 dB at ss_hot.
@@ -62,7 +66,7 @@ carries and the test or run that covers it. A run named here is a row of
      - Load damped to a loaded Q of 4 or less by an rppd shunt, with Rp and
        the degeneration of rppd so the resistor corner cancels.
      - Row mean_gain at every corner. The crossing case (capacitors wcs,
-       HBT typical, hot) is not built yet (listed as ``crossing_cap_wcs``).
+       HBT typical, hot) is not built yet (listed under ``crossings``).
    * - R6
      - The steering pair reached Vce 1.64 V with swing at ss_cold and 1.8 V
        at ff_cold, above the kit's 1.6 V.
@@ -141,10 +145,11 @@ for the plan.
      - A transient without RF input that steps the states and fails when
        B1, B2, the bias nodes or RFOUT still move after settling, at every
        corner, and a loop-gain bench for each feedback buffer.
-     - Row settle_ringing (ps_settle) at every corner, and the bias-ripple
-       figure of ps_monitor at every corner, as Section 3 describes. The B2
-       reference is an open-loop source follower, so no loop-gain bench
-       applies.
+     - Row settle_ringing (ps_settle) at every corner, as Section 3
+       describes. The B2 reference is an open-loop source follower, so no
+       loop-gain bench applies. The transient that steps the states and
+       watches the bias nodes is not in CI yet (pending row
+       ``test_mode_transient``).
 
 3. Settling and oscillation benches
 ================================================================================
@@ -158,13 +163,14 @@ far more than 40 dB in 2 ns, while an unstable pole or a sustained loop
 reads near or above 0 dB. The row settle_ringing holds the worst state to
 -40 dB at every corner.
 
-ps_monitor steps the codes in test mode through the logic with TCK every
-200 ns and, in the last 40 ns of each step, measures the peak-to-peak
-voltage of B1 and B2 of both VGAs. The row settle_bias holds the largest to
-2 mV at every corner, so a bias loop that rings at tens of MHz, below the
-start of the stability sweep, fails it. The same transient reports the
-monitor accuracy.
+A transient through the 16 monitor steps, with TCK every 200 ns through the
+logic, measured the peak-to-peak voltage of B1 and B2 of both VGAs in the
+last 40 ns of each step. Hand runs of ``signoff sim``, made while the quad
+base levels were being changed, gave 0.71 to 0.83 mV at tt, ss_cold and
+ss_hot. It stopped with timestep too small
+at ff_cold, and with a finer step at tt and ss_cold, so it is not a row yet.
+ps_power steps all 64 states in a transient at tt, which a sustained bias
+oscillation would also disturb, but it judges only power.
 
-Neither bench proves the absence of an unstable pole in every state. The
-kick covers 16 of the 64 states, and the bias transient covers the codes of
-one swap position.
+The kick covers 16 of the 64 states, and no bench proves the absence of an
+unstable pole in every state.

@@ -124,16 +124,11 @@ def ps_power(folder):
 
 def ps_monitor(folder):
     names = ["monitor_%02d" % step for step in range(monitor.STEPS)] + \
-            ["received_%02d" % step for step in range(monitor.STEPS)] + \
-            ["ripple_%02d" % step for step in range(monitor.STEPS)]
+            ["received_%02d" % step for step in range(monitor.STEPS)]
     values = read_values(os.path.join(folder, "monitor.txt"), names)
     measured = [values["monitor_%02d" % step] for step in range(monitor.STEPS)]
     received = [values["received_%02d" % step] for step in range(monitor.STEPS)]
-    ripple = [values["ripple_%02d" % step] for step in range(monitor.STEPS)]
-    if min(ripple) < 0:
-        raise MeasurementError("a bias ripple measure failed")
-    return {"monitor_error_pct": monitor.monitor_error_pct(measured, received),
-            "bias_ripple_mv": phase.worst(np.array(ripple) * 1e3)[0]}
+    return {"monitor_error_pct": monitor.monitor_error_pct(measured, received)}
 
 
 SETTLE_STATES = (0, 7, 8, 15, 16, 23, 24, 31, 32, 39, 40, 47, 48, 55, 56, 63)

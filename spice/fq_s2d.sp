@@ -46,9 +46,9 @@ xq5     OUTP  basea coll2 GND npn13G2 Nx=2
 xq6     OUTN  baseb coll2 GND npn13G2 Nx=2
 
 * -------- base driver -------------------------------------------------------
-xrtop   VCC   high  GND   rppd w=2u l=14.15u b=0 $ 1.875 kohm, 0.3 V at 160 uA
-xrmid   high  low   GND   rppd w=2u l=14.15u b=0 $ equal to xrtop
-xrbot   low   GND   GND   rppd w=1u l=45.5u  b=0 $ 11.9 kohm, sets 160 uA
+xrtop   VCC   high  GND   rppd w=2u l=8.49u  b=0 $ 1.125 kohm, 0.18 V at 160 uA, keeps quad Vce under 1.6 V at ff_cold overdrive
+xrmid   high  low   GND   rppd w=2u l=14.15u b=0 $ 1.875 kohm, 0.3 V from on to off level
+xrbot   low   GND   GND   rppd w=1u l=48.37u b=0 $ 12.65 kohm, sets 160 uA
 xpaon   basea POL   high  VCC sg13_hv_pmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 1 kohm, base current drop under 10 mV
 xpaoff  basea POLB  low   VCC sg13_hv_pmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xpbon   baseb POLB  high  VCC sg13_hv_pmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u

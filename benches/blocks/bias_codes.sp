@@ -1,4 +1,7 @@
 * fq_bias codes through swap and monitor mux into VGA control stand-ins
+* ----------------------------------------------------------------------------
+* bias_codes.sp -- codes through swap and monitor, transient
+* ----------------------------------------------------------------------------
 .option warn=1 method=gear
 
 * ---------------------------------------------------------------- supplies

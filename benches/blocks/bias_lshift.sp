@@ -1,4 +1,7 @@
 * fq_lshift transient into the swap switch gates
+* ----------------------------------------------------------------------------
+* bias_lshift.sp -- level shifter into the swap-switch gates
+* ----------------------------------------------------------------------------
 .option warn=1 method=gear
 
 * ---------------------------------------------------------------- supplies

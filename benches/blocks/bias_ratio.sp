@@ -1,4 +1,7 @@
 * fq_bias array weights, copy error and headroom into held nodes
+* ----------------------------------------------------------------------------
+* bias_ratio.sp -- array weights, copies and headroom at DC
+* ----------------------------------------------------------------------------
 .option warn=1
 
 .param code=0 swap=0 monen=1 moni=1 monq=0 head=0.5 pin=0.9

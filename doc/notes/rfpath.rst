@@ -45,10 +45,17 @@ their bias from the pin through 5 kohm each. The replica base is fed through
 base current that the pair draws from the pin, so the side current does not
 follow beta (240 at ss_hot to 2200 at ff_cold).
 
-The quad base driver is an rppd divider from VCC (1.875, 1.875 and 11.9 kohm,
-160 uA) with taps 0.3 V and 0.6 V below VCC. Four sg13_hv_pmos switches
+The quad base driver is an rppd divider from VCC (1.125, 1.875 and
+12.65 kohm, 160 uA) with taps 0.18 V and 0.48 V below VCC. Four sg13_hv_pmos switches
 (10/0.45 um), gated by POL and POLB, connect each quad base line to one tap,
 and 2 pF holds each base line at RF ground.
+
+The first cut had 1.875 kohm at the top of the divider (taps 0.3 V and
+0.6 V below VCC), and every block figure of this note comes from it. The top
+resistor was then cut to 1.125 kohm in two steps, which raises both quad
+base levels by about 120 mV, so the quad transistors stay under Vce 1.6 V
+when the macro is driven past compression at ff_cold. The block benches were not rerun after
+this change.
 
 1.3 Balun
 ---------
