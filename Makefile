@@ -8,7 +8,7 @@ CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.
 CONFIG   := signoff/forquad.toml
 CORNER   ?= tt
 
-.PHONY: all logic ctrl-sim ac plots test signoff clean
+.PHONY: all deps logic ctrl-sim ac test signoff clean
 
 all: logic
 
@@ -34,11 +34,14 @@ ctrl-sim: rtl/fq_ctrl.sv tb/fq_ctrl_tb.sv
 
 # ----------------------------------------------------------------- benches
 
-ac: logic
-	signoff sim $(CONFIG) ps_ac --corner $(CORNER)
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore "numpy>=1.24" "scipy>=1.10" "pytest>=7" "matplotlib>=3.7"
+
+ac: deps logic
+	signoff sim $(CONFIG) ps_ac --corner $(CORNER) --samples 0
 	$(PYTHON) scripts/plot_states.py build/signoff/forquad.sim.ps_ac/spec/ps_ac/$(CORNER) doc/plots $(CORNER)
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: logic

@@ -38,9 +38,9 @@ carries and the test or run that covers it. A run named here is a row of
      - Equal cap_cmim bypass of at least 50 Cje on B1 and B2, to one RF
        ground.
      - VGA block bench ``vga_ac``, RF gain ratio against Ictrl / I0v for the
-       16 currents at 14.5 GHz, at the four corners (largest error 1.9 % of
-       full scale, at ff_cold). It is a designer's bench, run by hand and not
-       in CI.
+       16 currents at 14.5 GHz, at the four corners with the first load
+       shunt (largest error 1.9 % of full scale, at ff_cold). It is a
+       designer's bench, run by hand and not in CI.
    * - R3
      - A per-state half-step bound drops states 7, 8, 23, 24 and their images
        at ss_cold while the 5 deg RMS row passes.

@@ -35,7 +35,39 @@ The macro ports are listed below.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from one CI run on a clean clone of commit 4793016 (`signoff run signoff/forquad.toml`, 2026-12-20), simulated on the schematic with estimated wire loads. No cell is drawn yet, so no figure comes from an extracted layout, and the complex-gain model is not built. The worst corner is given for rows that run at every corner (tt, ss_cold, ss_hot, ff_cold), and the worst of eight fixed-seed mismatch samples at tt for the mismatch rows.
+
+| Row | Limit | Figure | Where | Source |
+|---|---|---|---|---|
+| main_states_tt, states in order at 14.5 GHz | 64 | 64 | tt | schematic |
+| main_states | 64 | 64 | every corner | schematic |
+| rms_phase_error, 13.5 to 15.5 GHz | at most 5 deg | 0.76 deg | ff_cold | schematic |
+| rms_phase_error_mismatch | at most 5 deg | 2.57 deg | tt, sample 6 | schematic |
+| rms_phase_error_stretch | at most 3 deg | 0.76 deg | ff_cold | schematic |
+| max_phase_error (printed, no row) | | 1.31 deg | ff_cold | schematic |
+| rms_gain_error | at most 1.2 dB | 0.067 dB | ss_hot | schematic |
+| mean_gain at 14.5 GHz | at least -3 dB | -2.43 dB | ss_hot | schematic |
+| input_return_loss | at least 10 dB | 21.3 dB | ff_cold | schematic |
+| input_p1db, highest-gain state | at least -10 dBm | -6.56 dBm | ff_cold | schematic |
+| input_p1db_stretch | at least -6 dBm | -6.56 dBm, missed | ff_cold | schematic |
+| stability, mu from 0.1 to 50 GHz | at least 1 | 1.00005 | ff_cold | schematic |
+| monitor_error | at most 3 % | 0.26 % | ss_hot | schematic |
+| monitor_error_mismatch | at most 3 % | 0.68 % | tt, sample 1 | schematic |
+| supply_power, worst state | at most 40 mW | 32.9 mW | tt | schematic |
+| model_agreement | at most 0.5 deg | not built | | |
+| ctrl_bench, ctrl_reset | 0 | 0 failures, 0 unknown outputs | Icarus | RTL |
+| ctrl_setup_slack, ctrl_hold_slack | at least 0 | 57.99 ns, 0.168 ns | slow, fast Liberty | routed logic |
+| ctrl_route | 0 | 0 violations | | routed logic |
+| settle_ringing (project row) | at most -40 dB | -88.0 dB | ss_cold | schematic |
+
+The least mu sits at 0.1 GHz, where the output DC block leaves RFOUT nearly open and mu is about 1 / abs(S22). The stretch P1dB misses at ff_cold only (-3.90 dBm at ss_cold, -2.74 dBm at ss_hot, -4.23 dBm at tt). The plots below are from the same run.
+
+![64 states at tt](doc/plots/ps_ac_states_tt.png)
+![band figures at tt](doc/plots/ps_ac_band_tt.png)
+![64 states at ss_hot](doc/plots/ps_ac_states_ss_hot.png)
+![band figures at ss_hot](doc/plots/ps_ac_band_ss_hot.png)
+
+Open items of the specification stand in signoff/pending, which CI prints: the model, the drawn and extracted cells, two of the four planted faults, the crossing runs, the test-mode transient through the logic, and the datasheet with the tester procedure. The forquad design review and the forquad design notes, both in doc/, give the findings against the plan with the runs that cover them, and each design failure met so far with its cause and fix.
 
 ## 3. Use
 
@@ -69,4 +101,17 @@ The tree holds the following.
 
 ## 5. Run time
 
-RUNTIME_TABLE
+The CI run of commit 4793016 on a clean clone (8 cores, empty HOME) took 2442 s from start to end, 40.7 minutes of wall time and 222 minutes of CPU time (user). It runs over the 30 minutes that CI aims at, because an operating point of the whole macro with its logic takes about 10 s (roughly 1500 Newton iterations over 1200 PSP devices) and ps_ac needs one for each of its 64 states. The sign-off spec check took 1876 s and the two planted faults 560 s. The table gives the time of each run of each bench in that CI run. Every run is one ngspice thread, eight at once, so a run's time is close to its CPU time.
+
+| Bench | Runs | Time of one run | What one run does |
+|---|---|---|---|
+| ps_ac | 4 corners + 8 mismatch samples | 562 to 761 s | 64 operating points through the logic, 9 frequencies each |
+| ps_stab | 4 corners | 220 to 466 s | 64 operating points at the level-shifter inputs, S-parameters at 250 frequencies |
+| ps_p1db | 4 corners | 298 to 442 s | 64-state search at 14.5 GHz, then a 15 ns stepped transient |
+| ps_settle | 4 corners | 309 to 403 s | 16 states, a 3 ns transient after a kick at RFIN |
+| ps_monitor | 4 corners + 8 mismatch samples | 48 to 70 s | 16 operating points in test mode |
+| ps_power | tt | 591 s | 12.8 us transient through the 64 states with the logic |
+| ctrl_flow | once | 169 s | OpenROAD flow of fq_ctrl and timing at both corners |
+| ctrl_sim | once | under 1 s | Icarus bench of fq_ctrl |
+| fault qgen_iq_swapped | tt | part of the 560 s | ps_ac at tt on the patched copy |
+| fault ctrl_swap_bit | once | part of the 560 s | ctrl_sim on the patched copy |
