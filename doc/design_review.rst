@@ -68,7 +68,7 @@ carries and the test or run that covers it. A run named here is a row of
      - Row mean_gain at every corner. The crossing case (capacitors wcs,
        HBT typical, hot) is not built yet (listed under ``crossings``).
    * - R6
-     - The steering pair reached Vce 1.64 V with swing at ss_cold and 1.8 V
+     - The output and dump pair reached Vce 1.64 V with swing at ss_cold and 1.8 V
        at ff_cold, above the kit's 1.6 V.
      - serious
      - RF-bypassed rppd drop of 0.25 V feeding the VGA load, B2 a fixed drop

@@ -32,7 +32,7 @@ saturation. A balance array of seven devices, selected by the same code and
 drained to ground, tops the selected A and B pair up to the constant width
 400 um x (cos 42.1875 deg + sin 42.1875 deg). The net charge of a code change
 is then zero and the supply current does not depend on the code. This
-follows the current-steering arrays of Control circuits for integrated
+follows the switched current arrays of Control circuits for integrated
 D-band phased-array transceivers, Section V, in using PMOS mirrors with
 switches sized toward the large weights.
 
@@ -106,7 +106,7 @@ warnings on. No run.log holds an "exceeded" line.
 The bias_ratio bench holds CTRLI, CTRLQ and MON at fixed levels and steps
 the codes with DC controls. A weight error is the current against
 Table 1 x 200 uA. The alpha error is the current against Table 1 x twice the
-IBVI current, which is what the VGA's steering fraction sees, because its
+IBVI current, which is what the VGA split fraction alpha sees, because its
 I0v is derived from IBVI. The copy error is MON against the CTRL current of
 the same path, for every code, both swap positions and CTRL at VCC - 0.45 V
 and VCC - 0.6 V. The headroom error is the current with 0.42 V across array,

@@ -2,7 +2,7 @@
 
 forquad is a 6-bit vector-sum phase shifter hard macro for 13.5 to 15.5 GHz phased-array receivers on IHP SG13G2. It sits after the LNA of each channel and sets 64 phase states at odd multiples of 2.8125 deg. The RF path uses npn13G2 and sg13_hv devices on a 2.5 V supply (2.375 to 2.625 V), the control logic is 1.2 V sg13_lv standard cells, and the macro works from -40 to 85 C.
 
-The technique is half-quadrant control. A passive generator splits the input into I and Q vectors, and each drives a current-steering VGA whose gain is linear in a DC control current. Two PMOS mirror arrays hold eight cos/sin current pairs. A double-pole double-throw switch exchanges the two currents between the I and Q VGAs, so the states theta and 90 - theta share one pair, and HBT polarity quads cover the four quadrants. A DC test mode routes a copy of either control current to the MON pin, so a production tester checks every bias state without RF equipment.
+The technique is half-quadrant control. A passive generator splits the input into I and Q vectors, and each drives a VGA, a current-splitting HBT pair whose gain is linear in a DC control current. Two PMOS mirror arrays hold eight cos/sin current pairs. A double-pole double-throw switch exchanges the two currents between the I and Q VGAs, so the states theta and 90 - theta share one pair, and HBT polarity quads cover the four quadrants. A DC test mode routes a copy of either control current to the MON pin, so a production tester checks every bias state without RF equipment.
 
 ## 1. Block diagram
 
