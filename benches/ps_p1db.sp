@@ -30,7 +30,7 @@ vmonq  monq  0  dc 0
 
 * source EMF steps of -30 -20 -15 -12 -10 -8 -6 -4.5 -3 -1 dBm available,
 * 1.5 ns each with 20 ps edges. The top step stays below 0 dBm, where the
-* quads pass Vce 1.6 V at ff_cold (design notes, Section 1).
+* quads pass Vce 1.6 V at ff_cold (forquad design notes, Section 1).
 venv   env   0  pwl(0 0.02000 1.49n 0.02000 1.51n 0.06325 2.99n 0.06325 3.01n
 +                 0.11247 4.49n 0.11247 4.51n 0.15887 5.99n 0.15887 6.01n
 +                 0.20000 7.49n 0.20000 7.51n 0.25179 8.99n 0.25179 9.01n

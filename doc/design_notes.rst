@@ -188,7 +188,7 @@ Failure                                     Cause                               
 Bias outputs 1.0 to 2.4 % low               Cascode gate too high, mirror devices at        Lower rppd lengthened from 22 to 36 um, Vsd
                                             0.27 V Vsd against 0.46 V for the reference     now within 0.1 V of the reference
 I0 off by -0.5 to +1.0 % over the corners   Vds of the NMOS input mirror differs by up to   NMOS length raised from 2 to 4 um; the rest
-                                            0.35 V between diode and copy                   cancels in alpha (Section 4.1)
+                                            0.35 V between diode and copy                   cancels in alpha (Bias arrays, swap, monitor and level shifters, Section 4.1)
 Main currents 1.3 % low at the end of the   About 190 pF on the gate line and 100 uA in     Reference raised to 200 uA (time constant
 step from code 7 with MONI to code 0 with   the reference gave a 300 ns time constant       150 ns) and the balance array added, so a
 MONQ                                        for the charge that a code change moves         code change moves no net charge; normal-mode

@@ -208,29 +208,7 @@ bias_codes             per path a diode-connected npn13G2 D1 (Nx = 1) on CTRL wi
 bias_lshift            SW and SWB gates of an fq_swap, channels held at VCC - 0.45 V
 =====================  =============================================================
 
-5. Design failures
-==================
-
-The table lists the failures met while designing, with their cause and fix.
-
-==========================================  ==============================================  ==============================================
-Failure                                     Cause                                           Fix
-==========================================  ==============================================  ==============================================
-Bias outputs 1.0 to 2.4 % low               Cascode gate too high, mirror devices at        Lower rppd lengthened from 22 to 36 um, Vsd
-                                            0.27 V Vsd against 0.46 V for the reference     now within 0.1 V of the reference
-I0 off by -0.5 to +1.0 % over the corners   Vds of the NMOS input mirror differs by up to   NMOS length raised from 2 to 4 um; the rest
-                                            0.35 V between diode and copy                   cancels in alpha (Section 4.1)
-Main currents 1.3 % low at the end of the   About 190 pF on the gate line and 100 uA in     Reference raised to 200 uA (time constant
-step from code 7 with MONI to code 0 with   the reference gave a 300 ns time constant       150 ns) and the balance array added, so a
-MONQ                                        for the charge that a code change moves         code change moves no net charge; normal-mode
-                                                                                            settle error now 0.02 % at 100 ns
-rppd rejected in a hand-run deck            An rppd instance named with R is read as an     Instances renamed with an X prefix
-                                            ngspice resistor                                 
-"Error getting index" in bias_ratio         A control vector made while an op plot is       Every vector is made before the first op
-                                            current is lost at the next op
-==========================================  ==============================================  ==============================================
-
-6. Open points
+5. Open points
 ==============
 
 In test mode the main and copy currents move together but are not fully
@@ -250,3 +228,6 @@ from a converged operating point.
 The arrays, swap and copy paths were checked at the four corners only.
 The crossings that the specification asks for (slow and cold, fast and hot
 at low supply) were not run. Mismatch was run at tt only, on bias_ratio.
+
+The design failures met while building these blocks, with cause and fix, are
+in the forquad design notes, Section 4.

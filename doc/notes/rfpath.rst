@@ -195,43 +195,7 @@ Transimpedance, 14.5 GHz (ohm)           62.4    58.7     58.7    63.8
 Common-mode rejection, band (dB)         33.5    31.9     31.8    29.1
 =======================================  ======  =======  ======  =======
 
-4. Design failures
-==================
-
-The failures met while designing are listed below with their cause and fix.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 36 36
-
-   * - Failure
-     - Cause
-     - Fix
-   * - Balun common-mode rejection of 3 to 13 dB across the band, in a
-       nodal model of the lattice with Q 12 coils (numpy, before the SPICE
-       cell was written).
-     - The lattice arms cancel for common mode at 14.5 GHz, so common-mode
-       current sees an open circuit, and coil loss and the quad capacitance
-       turn the large common-mode voltage into output.
-     - Common-mode trap of two 40 fF capacitors and a shared 1.431 nH coil,
-       series-resonant for common mode only. ``fq_balun_cm`` gives 29 dB or
-       more at every corner.
-   * - Side current of 1.47 mA at ss_hot and 2.35 mA at ff_cold against
-       1.91 mA at tt, with the first replica (``fq_s2d_ac``).
-     - The base current (beta 243 at ss_hot) dropped 30 mV across the 5 kohm
-       base resistors and took 12 uA from the pin. The Vbe difference of the
-       mirror (10:1 in current density) also grows with temperature.
-     - 150 kohm in the replica base to cancel both beta terms, and a
-       bypassed 25 ohm rppd under the tail coil, which adds a drop that
-       tracks the replica resistor. The side current now spans 1.72 to
-       2.08 mA.
-   * - Quadrature error of 1.5 deg and 0.24 dB imbalance at tt once the VGA
-       emitter choke was added to the load stand-in (``fq_qgen_sparam``).
-     - The generator had been fitted to a resistive load.
-     - Refitted with the 3.29 nH choke in the load. The error is now
-       0.76 deg and 0.068 dB at tt.
-
-5. Open items
+4. Open items
 =============
 
 The side resistance at ss_hot is 69.7 ohm against 61 ohm in the gain
@@ -252,7 +216,7 @@ The loads are stand-ins. The qgen load is a resistor with the VGA emitter
 choke, and the S2D source is a 120 ohm resistor rather than the tuned VGA
 load. No mismatch run, noise run or crossing case was made for these blocks.
 
-6. Runs
+5. Runs
 =======
 
 Every figure above comes from the schematics of ``fq_qgen``, ``fq_s2d`` and
@@ -267,3 +231,6 @@ for the benches ``fq_qgen_sparam``, ``fq_qgen_dcblock``, ``fq_balun_cm``,
 corner for each call. The quadrature generator decks have no supply, and
 ``signoff sim`` refuses a list of corners for a deck that never uses
 {vdd}, so those decks must be run one corner at a time.
+
+The design failures met while building these blocks, with cause and fix, are
+in the forquad design notes, Section 3.

@@ -131,53 +131,7 @@ Phase spread, 15.5 GHz (deg)         1.16     1.04     1.50     0.76
 No run.log of these runs holds a kit operating-limit warning. Self-heating
 is on in every device, so the ratio error includes it.
 
-5. Design failures met
-======================
-
-The table lists each failure met in the first cut, with its cause and fix.
-The figures in it come from earlier versions of the cells and from
-exploratory decks that were not kept, so they are not reproducible from the
-tree.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Failure
-     - Cause
-     - Fix
-   * - Rin 44.8 ohm at tt and 42.1 to 47.8 ohm over the corners. A fixed
-       2 mA bias spans about 13 ohm over the corners in a bench of the
-       input stage alone
-     - re follows temperature and Re and the HBT emitter resistance follow
-       the process, all in the same direction
-     - Input current made to rise with temperature and with the rppd corner
-       (Vbe multiplier, k = 1.78), Re lowered to 28 ohm
-   * - Gain-ratio error 2.6 % FS at tt, 3.2 % with self-heating off
-     - The RF split follows gm / (1 + gm RE), not gm, and RE * Ic differs
-       between the output and dump transistors away from mid scale
-     - 16 ohm rppd in each core diode emitter
-   * - Phase spread 1.66 deg at tt with 2 pF bypasses
-     - The base bypass impedance takes part in the split
-     - 5 pF bypasses (1.12 deg). An rppd in series with either bypass made
-       the spread worse (1.20 deg on B1, 2.68 deg on B2, tt), and a dump
-       transistor of twice the size raised it to 2.8 deg at ss_hot, so
-       neither is used
-   * - Vce of the base follower 1.61 V (tt) and 1.73 V (ff_cold)
-     - Collector at VCC over an emitter at 0.9 V
-     - 8 kohm rppd in its collector
-   * - B2 moved 86 mV over the codes at ss_cold, output Vce 1.59 V at the
-       smallest code
-     - Follower in moderate inversion
-     - Follower and replica made four times wider (56 mV)
-   * - Load peak above 15.5 GHz and 1.7 dB detuning at ss_hot
-     - Loaded Q near 6 with 0.33 nH
-     - 0.42 nH, 250 fF, 162 ohm shunt for a loaded Q of about 3
-   * - First sweep fed the wrong control currents
-     - ``set units=degrees`` also applies to cos and sin in the deck, and
-       ``>`` in a ``let`` line is read as a redirection
-     - Angles passed in degrees, comparisons written as ``gt`` and ``lt``
-
-6. Open items
+5. Open items
 =============
 
 The first cut misses or leaves open the following.
@@ -198,3 +152,6 @@ The first cut misses or leaves open the following.
   0.15 V) leaves 1.34 V, but no transient confirms it.
 - Mismatch samples, the crossing cases and a settling transient were not
   run.
+
+The design failures met while building these blocks, with cause and fix, are
+in the forquad design notes, Section 2.
