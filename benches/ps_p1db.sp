@@ -28,14 +28,15 @@ vmonen monen 0  dc 0
 vmoni  moni  0  dc 0
 vmonq  monq  0  dc 0
 
-* source EMF steps of -30 -20 -15 -12 -10 -8 -6 -4.5 -3 -1 dBm available,
-* 1.5 ns each with 20 ps edges. The top step stays below 0 dBm, where the
-* quads pass Vce 1.6 V at ff_cold (forquad design notes, Section 1).
+* source EMF steps of -30 -20 -15 -12 -10 -8 -6 -4.5 -3 -1 0 dBm available,
+* 1.5 ns each with 20 ps edges. The 0 dBm step is the overdrive at which
+* every device must stay inside the kit's limits.
 venv   env   0  pwl(0 0.02000 1.49n 0.02000 1.51n 0.06325 2.99n 0.06325 3.01n
 +                 0.11247 4.49n 0.11247 4.51n 0.15887 5.99n 0.15887 6.01n
 +                 0.20000 7.49n 0.20000 7.51n 0.25179 8.99n 0.25179 9.01n
 +                 0.31698 10.49n 0.31698 10.51n 0.37673 11.99n 0.37673 12.01n
-+                 0.44774 13.49n 0.44774 13.51n 0.56368 15n 0.56368)
++                 0.44774 13.49n 0.44774 13.51n 0.56368 14.99n 0.56368
++                 15.01n 0.63246 16.5n 0.63246)
 brf    rfsrc 0  v = v(env)*sin(2*3.14159265358979*14.5e9*time)
 vac    rfmix rfsrc dc 0 ac 1
 rport  rfmix rfin  50
@@ -122,7 +123,7 @@ set n = $beststate
   alter vpi dc = $&wpi
   alter vpq dc = $&wpq
 save v(rfout) v(env)
-tran 0.5p 15n 0 1p
+tran 0.5p 16.5n 0 1p
 let out = v(rfout)
 let env = v(env)
 wrdata p1db.txt out env

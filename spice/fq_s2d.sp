@@ -30,10 +30,11 @@ xwc1    coll1 GND   cparasitic c=5f
 xwc2    coll2 GND   cparasitic c=5f
 
 * -------- resonated tail ----------------------------------------------------
-* The bypassed resistor under the coil adds a drop that tracks the replica
-* resistor, so the fixed Vbe difference of the mirror moves the current less.
-xltail  tail  foot  fq_ind   l=1n                $ 29 mV drop at 3.8 mA
-xrfoot  foot  GND   GND   rppd w=20u l=1.65u b=0 $ 25 ohm, 95 mV at 3.8 mA
+* The bypassed resistor under the coil sets the tail drop that the replica
+* resistor copies, so the fixed Vbe difference of the mirror moves the
+* current less. The coil's own 1 ohm is a small share of it.
+xltail  tail  foot  fq_ind   l=1n                $ 1 ohm, 4 mV at 3.8 mA
+xrfoot  foot  GND   GND   rppd w=20u l=2.06u b=0 $ 30 ohm, 115 mV at 3.8 mA, with the coil the drop xrrep copies
 xcfoot  foot  GND   cap_cmim w=57.68u l=57.68u   $ 5 pF, 2 ohm at 14.5 GHz
 xctail  tail  GND   cap_cmim w=9u   l=9u         $ tunes the tail to 14.5 GHz with its wiring
 xwtail  tail  GND   cparasitic c=5f
@@ -46,9 +47,9 @@ xq5     OUTP  basea coll2 GND npn13G2 Nx=2
 xq6     OUTN  baseb coll2 GND npn13G2 Nx=2
 
 * -------- base driver -------------------------------------------------------
-xrtop   VCC   high  GND   rppd w=2u l=8.49u  b=0 $ 1.125 kohm, 0.18 V at 160 uA, keeps quad Vce under 1.6 V at ff_cold overdrive
+xrtop   VCC   high  GND   rppd w=2u l=17.9u  b=0 $ 2.35 kohm, 0.38 V at 160 uA, pair Vce under 1.35 V when fast and hot
 xrmid   high  low   GND   rppd w=2u l=14.15u b=0 $ 1.875 kohm, 0.3 V from on to off level
-xrbot   low   GND   GND   rppd w=1u l=48.37u b=0 $ 12.65 kohm, sets 160 uA
+xrbot   low   GND   GND   rppd w=1u l=44.1u  b=0 $ 11.4 kohm, sets 160 uA
 xpaon   basea POL   high  VCC sg13_hv_pmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 1 kohm, base current drop under 10 mV
 xpaoff  basea POLB  low   VCC sg13_hv_pmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xpbon   baseb POLB  high  VCC sg13_hv_pmos w=10u l=0.45u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
