@@ -8,19 +8,24 @@
 #
 # Arrays A, B, balance and both copies: code k owns rows k and 15 - k. Row
 # 15 - k is row k reversed, so every segment has its image through the centre
-# of the block and each device's centroid is that centre. A device with an
-# odd number of segments or fingers has one segment or finger left over. A
-# leftover of A, B or C sits next to the reference in row k, and the leftover
-# of the copy sits at its image in row 15 - k, so A and its copy (B and its
-# copy) lie off the centre by equal and opposite amounts (at most 0.5 % of the
-# block height for k = 0 and 2, 0.3 % or less elsewhere). A balance leftover
-# has a dummy at its image.
+# of the block. A device with an odd number of segments has that segment
+# split into two single fingers at image positions. A device with an odd
+# number of fingers keeps one finger near the reference in row k, and the
+# odd finger of its copy sits at the image in row 15 - k (a dummy for the
+# balance array). Centroids against the centre of the block, as the script
+# prints them:
+#   A and its copy   within 0.4 um across, 2.6 um along y (xma2, 39 fingers),
+#                    equal and opposite for the copy; exact where ng is even
+#   B and its copy   within 0.1 um across, 2.3 um along y (xmb5, 21 fingers)
+#   balance array    9.4 um (xmc0) and 30 um for the single finger of xmc6
+#   everything else  under 0.3 um, from fingers narrower than 10 um, which
+#                    stand on a common lower edge
 # Reference: xpref in the middle of every row (two segments in rows 6 to 9,
 # one elsewhere), centroid at the centre.
 # Bias outputs xpo0 to xpo3: rows below and above the block, the upper row the
 # lower one reversed, centroids at the centre.
-# Every row ends in a dummy finger at each side (drain, source and well at
-# VCC, gate on the mirror line).
+# Every row ends in a dummy finger at each side, wholly at VCC, with the
+# mirror gate line passing beneath it.
 #
 # Code switches, copy enables and cascodes sit at the right of their rows, the
 # NMOS input mirror and both rppd on a row of their own above the block.
@@ -172,9 +177,13 @@ for {set k 0} {$k < 8} {incr k} {
         set segs [expr {$n / 2}]
         lappend counts $main [expr {$segs / 2}]
         if {$copy ne "dummy"} {lappend counts $copy [expr {$segs / 2}]}
+        # an odd segment is split into two fingers, one at each image
         if {$segs % 2} {
-            lappend leftover [list $main 2]
-            set image [linsert $image 0 [list $copy 2]]
+            foreach device [list $main $copy] {
+                if {$device eq "dummy"} continue
+                lappend leftover [list $device 1]
+                set image [linsert $image 0 [list $device 1]]
+            }
         }
         if {$n % 2} {
             lappend leftover [list $main 1]
@@ -277,6 +286,9 @@ for {set r -1} {$r <= 16} {incr r} {
             set strips [mos pmos r${r}_$n $fw($device) 4 $nf $x $a]
         }
         set top [expr {$a + $fw($device) - 0.5}]
+        set fingerx [expr {$x + [width 4 $nf] / 2.0}]
+        set fingery [expr {$a + $fw($device) / 2.0}]
+        lappend centroid($device) [list $nf $fingerx $fingery]
         set k 0
         foreach sx $strips {
             if {$device ne "dummy" && $k % 2 == 1} {
@@ -298,6 +310,23 @@ for {set r -1} {$r <= 16} {incr r} {
     foreach name [array names tr $r,*] {
         set trackstart($name) [expr {$rowstart - 0.2}]
     }
+}
+
+# centroids against the middle of the block, in the build log
+set ymid [expr {($ay(0) + $ay(15)) / 2.0 + 5.0}]
+foreach device [lsort [array names centroid]] {
+    if {$device eq "dummy"} continue
+    set sum 0
+    set sx 0.0
+    set sy 0.0
+    foreach entry $centroid($device) {
+        lassign $entry n fx fy
+        incr sum $n
+        set sx [expr {$sx + $n * $fx}]
+        set sy [expr {$sy + $n * $fy}]
+    }
+    puts [format "fq_bias: centroid %-6s %3d fingers  dx %6.2f um  dy %6.2f um" $device $sum \
+        [expr {$sx / $sum - $xcentre}] [expr {$sy / $sum - $ymid}]]
 }
 
 # ---------------------------------------------------------------- risers
@@ -611,6 +640,7 @@ foreach port {IREF CODEB0 CODEB1 CODEB2 CODEB3 CODEB4 CODEB5 CODEB6 CODEB7
 
 select top cell
 save [file join $out fq_bias.mag]
+gds write [file join $out fq_bias.gds]
 foreach {name x} $resistors {
     load $name
     save [file join $out $name.mag]

@@ -171,4 +171,5 @@ pin GND m1 $left -7.15 [expr {$left + 0.8}] -6.95
 
 select top cell
 save [file join $out fq_swap.mag]
+gds write [file join $out fq_swap.gds]
 quit -noprompt
