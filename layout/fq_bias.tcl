@@ -639,10 +639,11 @@ foreach port {IREF CODEB0 CODEB1 CODEB2 CODEB3 CODEB4 CODEB5 CODEB6 CODEB7
 # ---------------------------------------------------------------- write
 
 select top cell
-save [file join $out fq_bias.mag]
-gds write [file join $out fq_bias.gds]
+cd $out
+save fq_bias
+gds write fq_bias
 foreach {name x} $resistors {
     load $name
-    save [file join $out $name.mag]
+    save $name
 }
 quit -noprompt

@@ -170,6 +170,7 @@ pin GND m1 $left -7.15 [expr {$left + 0.8}] -6.95
 # ---------------------------------------------------------------- write
 
 select top cell
-save [file join $out fq_swap.mag]
-gds write [file join $out fq_swap.gds]
+cd $out
+save fq_swap
+gds write fq_swap
 quit -noprompt

@@ -1,0 +1,332 @@
+==================================
+Drawn cells: swap switch and bias
+==================================
+
+1. Build
+========
+
+``fq_swap`` and ``fq_bias`` are drawn in Magic from the kit's device
+generators by one script each. The scripts place every device with
+``magic::gencell`` at coordinates computed from the finger pitch, paint the
+wiring, flatten the generated devices into the cell, label the ports in the
+order of the schematic and write the cell into build/layout. Magic writes
+the rppd of the kit without EXTBlock, so the two resistors of ``fq_bias``
+come from the SG13_dev PCell in KLayout, written to a GDS of their own and
+read into Magic read-only. They stay subcells of ``fq_bias``. Nothing of the
+layout is committed but the scripts.
+
+The commands below run from the project root and build both cells. The
+times are those of one run on the development machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 28 12
+
+   * - Command
+     - Writes (in build/layout)
+     - Time
+   * - ``magic -dnull -noconsole -rcfile
+       $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+       layout/fq_swap.tcl``
+     - fq_swap.mag, fq_swap.gds
+     - 1.4 s
+   * - ``KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
+       klayout -zz -r layout/fq_bias_rppd.py``
+     - fq_bias_rppd.gds
+     - 5 s
+   * - ``magic -dnull -noconsole -rcfile
+       $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+       layout/fq_bias.tcl``
+     - fq_bias.mag, fq_bias_rshift.mag, fq_bias_rcasc.mag, fq_bias.gds
+     - 30 s
+
+Each cell has a sign-off configuration of kind analog with its own limits:
+zero DRC errors in the kit's KLayout deck, an LVS match by Magic and Netgen,
+capacitance extraction, and one row on the block alone, simulated on the
+extracted netlist. ``signoff run signoff/fq_swap.toml`` and
+``signoff run signoff/fq_bias.toml`` both end SIGNOFF PASS. The swap
+configuration takes 16 s and 53 s of CPU, the bias configuration 67 s and
+about 4 CPU-minutes, most of it the 16 operating points of the bias bench at
+each of four corners on some 1250 extracted transistors.
+
+The plots in this note come from ``python3 layout/plot_layout.py CELL.gds
+PNG`` (with the klayout module) on the GDS that the scripts write, so they
+show the drawn layout.
+
+2. fq_swap
+==========
+
+2.1 Floorplan
+-------------
+
+The eight sg13_hv_pmos switches stand in one row inside one well and one
+guard ring, which every device shares with its neighbours. The copy switches
+(5 fingers of 10/0.4 um) are at the ends, the main switches (10 fingers) in
+the middle. Metal3 buses over the fingers collect the sources (upper bus)
+and drains (lower bus). Metal4 risers take them to six Metal3 tracks above
+the row (IA, IB, IAC, IBC, SW, SWB) and four below (CTRLI, CTRLQ, CPI, CPQ).
+The gates leave each device through a Metal2 riser to the SW or SWB track. A
+ptap strip below the tracks carries GND, which no device of the schematic
+uses. VCC is labelled on the guard ring.
+
+.. image:: ../plots/layout_fq_swap.png
+   :width: 100%
+
+2.2 Matching
+------------
+
+From left to right the row holds xsaci, xsbcq, xsai, xsbq, xsbi, xsaq,
+xsbci and xsacq. Each switch faces its swap partner across the centre line,
+with the same source and the other drain and gate, and its risers sit at the
+mirrored place. The straight path (SW low) and the swapped path (SWB low)
+therefore see mirrored geometry and equal wiring.
+
+2.3 Checks and size
+-------------------
+
+The table gives the figures of the sign-off run.
+
+=====================================  ==========================
+Item                                   Result
+=====================================  ==========================
+Size                                   58.2 x 27.1 um, 1576 um2
+DRC, kit KLayout deck                  0 errors
+LVS                                    match (60 fingers)
+Wiring capacitance, all nets           301 fF
+=====================================  ==========================
+
+The extracted wiring capacitance of each port, summed over its coupling to
+every other net, is given below.
+
+========================  =========
+Port                      C (fF)
+========================  =========
+IA, IB                    50, 53
+IAC, IBC                  38, 38
+SW, SWB                   65, 63
+CTRLI, CTRLQ              56, 60
+CPI, CPQ                  36, 34
+VCC, GND                  83, 26
+========================  =========
+
+2.4 Block row
+-------------
+
+The swap_loss bench feeds IA, IB, IAC and IBC with the Table 1 currents of
+each code (I0 = 200 uA, 1 Mohm beside each source), holds CTRLI and CTRLQ
+0.45 and 0.6 V below VCC and CPI and CPQ at 1.8 V, and steps the 8 codes in
+both swap positions. The loss is the current entering at IA or IB less the
+current reaching the CTRL node of that path, in % of the current entering.
+The row ``swap_loss`` allows 0.1 %. The figures come from
+``signoff run signoff/fq_swap.toml`` on the extracted layout, and from
+``signoff sim signoff/fq_swap.toml swap_loss --corner C --samples 0
+--schematic`` on the schematic.
+
+==================================  ==========  ==========  ==========
+Figure                              tt          ss_hot      ff_cold
+==================================  ==========  ==========  ==========
+swap_loss_max_pct, layout (%)       6.0e-7      2.5e-4      1.0e-9
+swap_loss_max_pct, schematic (%)    6.0e-7      2.5e-4      2.2e-10
+copy_loss_max_pct, layout (%)       3.5e-7      1.2e-4      1.5e-9
+==================================  ==========  ==========  ==========
+
+The loss is junction leakage of the switches that are off, so it is worst
+when hot. The same deck run once at ss_cold outside the configuration gave
+1.8e-9 %. With both switches of a path forced on, a check run outside the
+configuration read 925 %, so the figure does see a current that goes astray.
+
+3. fq_bias
+==========
+
+3.1 Floorplan
+-------------
+
+Every mirror device (xpref, xpo0 to xpo3, arrays A and B, the balance array
+and both copies) is drawn as its own 4 um fingers with the finger width of
+the schematic (w / ng on the 10 nm grid), in segments of two fingers that
+share the drain, with the source strips outside. The segments stand on 18
+rows in one well, all centred on one vertical axis. The gate contacts of
+a row sit on its lower edge, on one Metal1 gate line that a Metal1 spine at
+the left joins into the mirror net. Below the gate line run an ntap strip
+and a Metal2 VCC bus, which a Metal3 spine at the left joins. Above each row
+runs a channel of Metal3 tracks, one for each drain net of the row. The two rows of a code are joined by Metal4 risers at
+the right of the block (47 in all).
+
+The code switches of code k stand at the right of row k. Their array side
+goes up to the drain tracks of the row, and their other side runs on a
+Metal3 slot to five Metal4 output lines (IA, IB, ground, and the copy
+sums). CODEBk leaves on the gate line of its switches. The cascodes of the
+bias outputs, the two copy-enable switches and the PMOS half of the MONEN
+inverter stand at the right of the top PMOS row. The NMOS input mirror, the
+inverter's NMOS and both rppd stand on a row of their own above the well,
+with a ptap strip and the ground bus below it.
+
+.. image:: ../plots/layout_fq_bias.png
+   :width: 100%
+
+3.2 Matching
+------------
+
+Code k owns rows k and 15 - k. Row 15 - k is row k reversed, so every
+segment of arrays A, B, the balance array and both copies has its image
+through the centre of the block, and within a row each device's segments are
+spread evenly along it. A device with an odd number of segments has that
+segment split into two single fingers at image positions. A device with an
+odd number of fingers keeps one finger next to the reference in row k, and
+the copy's odd finger sits at its image in row 15 - k, so a device and its
+copy lie off the centre by equal and opposite amounts. The reference xpref
+stands in the middle of every row (two segments in rows 6 to 9, one
+elsewhere). The bias outputs fill the rows below and above the block, the
+upper row being the lower one reversed. Every row ends in a dummy finger at
+each side, wholly at VCC, with the mirror gate line passing beneath.
+
+The table gives the centroid of each group against the centre of the block,
+as the script prints it.
+
+==========================  ===========  =============  ================================
+Devices                     Across (um)  Along y (um)   Largest
+==========================  ===========  =============  ================================
+xpref, xpo0 to xpo3         0            0
+A and copy, ng even         0            0.06           xma1, xma3, xma7
+A and copy, ng odd          0.36         2.6            xma2 (39 fingers)
+B and copy, ng even         0            0.25           xmb4 (narrowest fingers)
+B and copy, ng odd          0.03         2.3            xmb5 (21 fingers)
+balance array               6.9          30             xmc6 (one finger), xmc0 9.4
+==========================  ===========  =============  ================================
+
+Offsets under 0.3 um come from fingers narrower than 10 um, which stand on
+a common lower edge. The block is 354 um high, so the largest offset of A
+or B is 0.7 % of it.
+
+3.3 Checks and size
+-------------------
+
+The table gives the figures of the sign-off run.
+
+=====================================  ==============================
+Item                                   Result
+=====================================  ==============================
+Size                                   402.4 x 353.8 um, 0.142 mm2
+DRC, kit KLayout deck                  0 errors
+LVS                                    match (1247 devices)
+Wiring capacitance, all nets           12.5 pF
+=====================================  ==============================
+
+The extracted wiring capacitance of the ports and of the larger inner nets,
+summed over coupling to every other net, is given below. The mirror gate
+line adds 6.2 pF of wiring to the about 190 pF of its gates.
+
+================================  =========
+Net                               C (fF)
+================================  =========
+mirror (gate line)                6170
+refdrain                          850
+da0, dac0, db0, dbc0              263, 263, 210, 213
+IA, IB                            186, 113
+IAC, IBC                          84, 86
+IREF, MONEN                       152, 131
+IBVI to IBTQ                      10 to 11
+CODEB0 to CODEB7                  20 to 25
+VCC, GND                          6690, 499
+================================  =========
+
+3.4 Block row
+-------------
+
+The bias_weights bench drives CODEB from a selector swept by one DC sweep,
+so each code starts from the last, holds IA and IB 0.45 and 0.6 V below VCC,
+IAC and IBC 0.6 V below VCC and the bias outputs at 0.9 V, and feeds IREF
+with 100 uA beside 1 Mohm. The row ``array_weight_error`` is the largest of
+the 16 array currents against Table 1, in % of full scale, where full scale
+is twice the IBVI current, because the VGA derives its I0v from IBVI and
+takes its split fraction against it. The row allows 0.5 % FS. The bench
+also prints the error against twice the IREF current, the error after a
+least-squares full scale (shape) and that full scale against twice IREF
+(scale). The layout figures come from ``signoff run signoff/fq_bias.toml``,
+the schematic figures from ``signoff sim signoff/fq_bias.toml bias_weights
+--corner C --samples 0 --schematic``.
+
+==================================  ========  ========  ========  ========
+Figure (% FS)                       tt        ss_cold   ss_hot    ff_cold
+==================================  ========  ========  ========  ========
+weight_err_fs_pct, layout           0.230     0.188     0.230     0.236
+weight_err_fs_pct, schematic        0.215     0.173     0.214     0.224
+iref_err_fs_pct, layout             0.138     0.737     0.500     0.417
+shape_err_fs_pct, layout            0.043     0.045     0.041     0.046
+shape_err_fs_pct, schematic         0.013     0.016     0.010     0.017
+scale_err_pct, layout (%)           0.120     0.725     0.486     0.411
+==================================  ========  ========  ========  ========
+
+Against twice the IREF current the error reaches 0.74 % FS at ss_cold,
+which 0.5 % FS would not allow. It is a common scale of all 16 currents
+(the shape error stays under 0.05 %), set by the input mirror and the
+reference on the schematic as well, and IBVI carries it too, so it moves
+neither the phase nor the split fraction. The layout adds about 0.03 % FS of
+shape error, from finger widths rounded to the 10 nm grid and from fingers
+simulated one by one.
+
+4. Failures met
+===============
+
+The table lists each failure met while drawing, with its cause and fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - fq_swap DRC: 16 Metal2 notches (M2.b) where the gate risers leave
+       the gate strip.
+     - The generator's gate strip carries a wider pad at each gate via, and
+       a riser edge between two pads leaves a 0.06 um notch.
+     - The riser covers the pads of the middle gates whole.
+   * - fq_bias LVS: no rppd in the layout, and the mirror, refdrain and
+       cascode nets unmatched.
+     - Magic writes its own rppd without EXTBlock (111/0), so the written
+       GDS holds no resistor.
+     - Both rppd come from the kit's KLayout PCell and are read into Magic
+       read-only, which keeps their layers.
+   * - fq_bias LVS: one PMOS more in the layout than in the schematic, with
+       source and drain both on VCC.
+     - The dummies had their gates on the mirror line, so they were not
+       dropped as shorted devices.
+     - Dummy gate contact on top, tied to its own VCC strip, and the
+       mirror line passes beneath.
+   * - fq_bias DRC: NWell enclosure of the ntap strips (NW.e1, 0.5 um
+       against 0.62 um) and Metal1 end cap over their contacts (M1.c1).
+     - Strips ended 0.5 um inside the well, and Metal1 only as wide as the
+       contact area.
+     - Strips end 1 um inside the well, with Metal1 drawn 0.1 um past the
+       contacts.
+   * - fq_bias DRC: Via1 enclosure (V1.c, V1.c1) at the rppd pads.
+     - The read-only cell was placed by its Magic bounding box, which starts
+       at the poly, 0.18 um inside the cell's origin.
+     - The cell is placed by its origin.
+   * - The first bias bench took 4 minutes a corner.
+     - 24 operating points, each from zero through dynamic gmin stepping on
+       some 1250 extracted transistors.
+     - One DC sweep of the eight codes for each CTRL level, which converges
+       each code from the last without gmin stepping (57 s a corner with
+       extraction).
+   * - Against twice the IREF current the array error was 0.74 % FS at
+       ss_cold and 0.4995 % FS at ss_hot.
+     - A common scale of the input mirror and reference, present on the
+       schematic, with the shape error under 0.05 %.
+     - Not a layout fault. The row takes full scale from IBVI, which the
+       VGA's I0v follows, and the bias configuration runs ss_cold as well.
+
+5. Not done
+===========
+
+The following was not run or not drawn.
+
+* Wire resistance is not extracted (parasitics "c"), so no IR drop along
+  the VCC buses and gate lines enters the figures.
+* No mismatch samples are run in either configuration.
+* The code settling of bias_codes and the monitor path were not run on the
+  extracted cells.
+* The drawn cells are not yet put back into the core. The macro
+  configuration still simulates their schematics.
+* The VGA pair is not drawn.
