@@ -44,10 +44,11 @@ Each cell has a sign-off configuration of kind analog with its own limits:
 zero DRC errors in the kit's KLayout deck, an LVS match by Magic and Netgen,
 capacitance extraction, and one row on the block alone, simulated on the
 extracted netlist. ``signoff run signoff/fq_swap.toml`` and
-``signoff run signoff/fq_bias.toml`` both end SIGNOFF PASS. The swap
-configuration takes 16 s and 53 s of CPU, the bias configuration 67 s and
-about 4 CPU-minutes, most of it the 16 operating points of the bias bench at
-each of four corners on some 1250 extracted transistors.
+``signoff run signoff/fq_bias.toml`` both end SIGNOFF PASS. On two cores
+(``-j 2``) the swap configuration takes 26 s and 49 s of CPU, the bias
+configuration 128 s and 3.9 CPU-minutes, most of it the 16 operating points
+of the bias bench at each of four corners on some 1250 extracted
+transistors.
 
 The plots in this note come from ``python3 layout/plot_layout.py CELL.gds
 PNG`` (with the klayout module) on the GDS that the scripts write, so they
@@ -208,7 +209,7 @@ Item                                   Result
 =====================================  ==============================
 Size                                   402.4 x 353.8 um, 0.142 mm2
 DRC, kit KLayout deck                  0 errors
-LVS                                    match (1247 devices)
+LVS                                    match (1243 devices)
 Wiring capacitance, all nets           12.5 pF
 =====================================  ==============================
 
