@@ -8,9 +8,9 @@ CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.
 CONFIG   := signoff/forquad.toml
 CORNER   ?= tt
 
-.PHONY: all deps logic ctrl-sim ac test signoff clean
+.PHONY: all deps logic layout ctrl-sim ac test signoff crossings clean
 
-all: logic
+all: logic layout
 
 # ----------------------------------------------------------------- logic
 
@@ -31,6 +31,32 @@ ctrl-sim: rtl/fq_ctrl.sv tb/fq_ctrl_tb.sv
 	mkdir -p build/ctrl_sim
 	iverilog -g2012 -o build/ctrl_sim/fq_ctrl_tb.vvp tb/fq_ctrl_tb.sv rtl/fq_ctrl.sv
 	vvp -n build/ctrl_sim/fq_ctrl_tb.vvp
+
+# ----------------------------------------------------------------- layout
+# Magic exits 0 on a Tcl error, so each rule removes its target first and
+# tests for it afterwards.
+
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+build/layout/fq_swap.mag: layout/fq_swap.tcl
+	mkdir -p build/layout
+	rm -f $@ && $(MAGIC) layout/fq_swap.tcl </dev/null && test -s $@
+
+build/layout/fq_bias_rppd.gds: layout/fq_bias_rppd.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/fq_bias_rppd.py
+
+build/layout/fq_bias.mag: layout/fq_bias.tcl build/layout/fq_bias_rppd.gds
+	rm -f $@ && $(MAGIC) layout/fq_bias.tcl </dev/null && test -s $@
+
+# Extracted netlists for the macro benches, parallel fingers merged
+build/merged/%.spice: build/layout/%.mag signoff/%.toml scripts/merge_parallel.py
+	mkdir -p build/merged
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) scripts/merge_parallel.py build/extracted/$*.spice $@
+
+layout: build/merged/fq_swap.spice build/merged/fq_bias.spice
 
 # ----------------------------------------------------------------- benches
 
