@@ -266,6 +266,19 @@ neither the phase nor the split fraction. The layout adds about 0.03 % FS of
 shape error, from finger widths rounded to the 10 nm grid and from fingers
 simulated one by one.
 
+3.5 Planted fault
+-----------------
+
+The planted fault ``bias_width_typo`` (in signoff/fq_bias.toml) is a slip in
+the size table of the layout script: the total width of ``xma3`` is typed as
+373.62 um in place of 376.62 um, so every finger of the code 3 cosine device
+and of its copy is drawn 0.8 % narrow. LVS compares sizes within 1 % and
+still reports a match, so only the block row can see it. On the extracted
+netlist of the patched copy the row ``array_weight_error`` reads 0.68 to
+0.77 % FS over the four corners against its limit of 0.5 % FS, and
+``signoff run signoff/fq_bias.toml`` reports the fault caught by that row.
+The fault adds about 130 s to the configuration on two cores.
+
 4. Failures met
 ===============
 
