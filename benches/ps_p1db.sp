@@ -5,10 +5,11 @@ ps_p1db -- input 1 dB compression at 14.5 GHz, highest-gain state
 .include spice/fq_top.sp
 .option warn=1
 
-* supplies and reference
+* supplies and reference; iref_scale sets the IREF tolerance runs
+.param iref_scale = 1
 vcc    vcc   0  dc {vdd}
 vddl   vddl  0  dc {vddl}
-iref   vcc   iref  dc 100u
+iref   vcc   iref  dc {100u*iref_scale}
 rmon   mon   tester  1k
 vmon   tester 0  dc 1.8
 
