@@ -8,7 +8,7 @@ CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.
 CONFIG   := signoff/forquad.toml
 CORNER   ?= tt
 
-.PHONY: all deps logic layout ctrl-sim ac test signoff crossings clean
+.PHONY: all deps logic layout ctrl-sim ac test signoff crossings mismatch30 p1db-iref clean
 
 all: logic layout
 
@@ -66,6 +66,22 @@ deps:
 ac: deps logic
 	signoff sim $(CONFIG) ps_ac --corner $(CORNER) --samples 0
 	$(PYTHON) scripts/plot_states.py build/signoff/forquad.sim.ps_ac/spec/ps_ac/$(CORNER) doc/plots $(CORNER)
+
+# ----------------------------------------------------------------- records outside CI
+
+CROSSINGS := ss_cold_typpass,ss_cold_highv,ff_hot_lowv,ff_hot_highv,tt_passwcs,ff_passwcs,ss_passbcs,tt_hot_capwcs
+JOBS      ?= 4
+
+crossings: deps logic layout
+	signoff sim -j $(JOBS) benches/blocks/crossings.toml vga_ac fq_s2d_swing fq_balun_cm bias_ratio \
+	    --corner $(CROSSINGS) --samples 0 --out build/crossings
+	$(PYTHON) scripts/crossings.py build/crossings doc/crossings_tables.rst
+
+mismatch30: deps logic layout
+	signoff sim -j $(JOBS) $(CONFIG) ps_ac --corner tt --samples 30 --seed 20261221 --out build/mismatch30
+
+p1db-iref: deps logic layout
+	signoff sim -j 2 $(CONFIG) ps_p1db --corner ff_cold --samples 0 --at iref_scale=0.9,1.1 --out build/p1db_iref
 
 test: deps
 	$(PYTHON) -m pytest -q tests
