@@ -5,19 +5,25 @@
 .subckt fq_vga_lc INI INQ OUTI OUTQ VCC GND
 
 * ------------------------------------------------------------------ path I
-Xchi      INI   GND   fq_ind l=3.29n                          $ 25 ohm loss, INI at 0.04 V
-Xlti      OUTI  VLI   fq_ind l=0.42n                          $ 38 ohm at 14.5 GHz, loaded Q 3.7
-Xcti      OUTI  VLI   cap_cmim w=12.9u l=12.9u                $ 250 fF, tunes with 35 fF of device and load
-Xrpi      OUTI  VLI   GND rppd w=2u l=1.22u                   $ 200 ohm, 140 ohm with the coil loss for gain at ss_hot
-Xrdi      VCC   VLI   GND rppd w=4u l=1.8u                    $ 134 ohm, 0.2 V drop keeps Vce under 1.6 V
-Xcdi      VLI   GND   cap_cmim w=45u l=45u                    $ 3 pF, RF ground of the load
+Xchi      INI   FTI   fq_ind l=3.29n                          $ emitter choke, 300 ohm at 14.5 GHz
+Xrfai     FTI   FMI   GND rppd w=4u l=0.5u               $ 100 ohm in two, the bias drop under the choke
+Xrfbi     FMI   GND   GND rppd w=4u l=0.5u               $ equal to Xrfai
+Xcfi      FTI   GND   cap_cmim w=57.7u l=57.7u                $ 5 pF, keeps Xrfi off the input
+Xlti      OUTI  VLI   fq_ind l=0.88n                      $ tank coil
+Xcti      OUTI  VLI   cap_cmim w=7.2u l=7.2u         $ tank capacitor
+Xrpi      OUTI  VLI   GND rppd w=4u l=2.47u              $ damping shunt
+Xrdi      VCC   VLI   GND rppd w=4u l=1.8u               $ feed drop keeps Vce under 1.6 V
+Xcdi      VLI   GND   cap_cmim w=45u l=45u           $ RF ground of the load
 
 * ------------------------------------------------------------------ path Q
-Xchq      INQ   GND   fq_ind l=3.29n                          $ equal to Xchi
-Xltq      OUTQ  VLQ   fq_ind l=0.42n                          $ equal to Xlti
-Xctq      OUTQ  VLQ   cap_cmim w=12.9u l=12.9u                $ equal to Xcti
-Xrpq      OUTQ  VLQ   GND rppd w=2u l=1.22u                   $ equal to Xrpi
-Xrdq      VCC   VLQ   GND rppd w=4u l=1.8u                    $ equal to Xrdi
-Xcdq      VLQ   GND   cap_cmim w=45u l=45u                    $ equal to Xcdi
+Xchq      INQ   FTQ   fq_ind l=3.29n                          $ equal to Xchi
+Xrfaq     FTQ   FMQ   GND rppd w=4u l=0.5u               $ equal to Xrfai
+Xrfbq     FMQ   GND   GND rppd w=4u l=0.5u               $ equal to Xrfai
+Xcfq      FTQ   GND   cap_cmim w=57.7u l=57.7u                $ equal to Xcfi
+Xltq      OUTQ  VLQ   fq_ind l=0.88n                      $ equal to Xlti
+Xctq      OUTQ  VLQ   cap_cmim w=7.2u l=7.2u         $ equal to Xcti
+Xrpq      OUTQ  VLQ   GND rppd w=4u l=2.47u              $ equal to Xrpi
+Xrdq      VCC   VLQ   GND rppd w=4u l=1.8u               $ equal to Xrdi
+Xcdq      VLQ   GND   cap_cmim w=45u l=45u           $ equal to Xcdi
 
 .ends fq_vga_lc

@@ -4,108 +4,274 @@
 
 .subckt fq_vga_pair INI INQ OUTI OUTQ CTRLI CTRLQ IBVI IBVQ VCC GND
 
-* The input current is set by k Vbe + I Ra - 2 Vbe across Re and the choke,
-* so it rises with temperature and with the rppd corner. This holds
-* Re + re within 47 to 53 ohm, at the cost of an input current that falls to 0.93 mA at ff_cold.
-
-* The core diodes carry a 16 ohm emitter rppd. It makes the DC split
-* deliberately steeper than Ictrl / I0v, which cancels the compression of
-* the RF split by the emitter resistance of the output and dump pair.
-
 * ------------------------------------------------------------------ path I
-* bias pin and mirrors
-Xq0I      IBVI  IBVI  E0I   GND npn13G2 Nx=1                  $ pin diode, 0.95 V at tt
-Xr0I      E0I   GND   GND   rppd w=1u l=5.5u                  $ 1.5k, 0.15 V sets the mirror ratios
-XqsinkI   CEI   IBVI  ESI   GND npn13G2 Nx=2                  $ I0v sink, same density as the pin diode
-XrsinkI   ESI   GND   GND   rppd w=2u l=5.12u                 $ 700 ohm, I0v = 2.1 x 100 uA
-XqpmI     PGI   IBVI  EPMI  GND npn13G2 Nx=1                  $ PMOS mirror reference
-XrpmI     EPMI  GND   GND   rppd w=0.5u l=5.57u               $ 3k, 50 uA
-XqvgI     VGI   IBVI  EVGI  GND npn13G2 Nx=1                  $ B2 replica sink
-XrvgI     EVGI  GND   GND   rppd w=0.5u l=5.57u               $ 3k, 50 uA
-XqfsI     VBI   IBVI  EFSI  GND npn13G2 Nx=1                  $ base follower sink
-XrfsI     EFSI  GND   GND   rppd w=0.5u l=5.57u               $ 3k, 50 uA
+* bias pin and its copies
+Xq0I1      IBVI   IBVI   E0I    GND    npn13G2 Nx=1                $ pin diode, eight units for matching
+Xq0I2      IBVI   IBVI   E0I    GND    npn13G2 Nx=1
+Xq0I3      IBVI   IBVI   E0I    GND    npn13G2 Nx=1
+Xq0I4      IBVI   IBVI   E0I    GND    npn13G2 Nx=1
+Xq0I5      IBVI   IBVI   E0I    GND    npn13G2 Nx=1
+Xq0I6      IBVI   IBVI   E0I    GND    npn13G2 Nx=1
+Xq0I7      IBVI   IBVI   E0I    GND    npn13G2 Nx=1
+Xq0I8      IBVI   IBVI   E0I    GND    npn13G2 Nx=1
+Xr0I       E0I    GND    GND    rppd w=5u l=57.1u                  $ 3k, 0.3 V at 100 uA sets every copy
+XqsinkI1   CEI    IBVI   ESI    GND    npn13G2 Nx=1                $ I0v sink, 16 units against 8 for I/Q match
+XqsinkI2   CEI    IBVI   ESI    GND    npn13G2 Nx=1
+XqsinkI3   CEI    IBVI   ESI    GND    npn13G2 Nx=1
+XqsinkI4   CEI    IBVI   ESI    GND    npn13G2 Nx=1
+XqsinkI5   CEI    IBVI   ESI    GND    npn13G2 Nx=1
+XqsinkI6   CEI    IBVI   ESI    GND    npn13G2 Nx=1
+XqsinkI7   CEI    IBVI   ESI    GND    npn13G2 Nx=1
+XqsinkI8   CEI    IBVI   ESI    GND    npn13G2 Nx=1
+XqsinkI9   CEI    IBVI   ESI    GND    npn13G2 Nx=1
+XqsinkI10  CEI    IBVI   ESI    GND    npn13G2 Nx=1
+XqsinkI11  CEI    IBVI   ESI    GND    npn13G2 Nx=1
+XqsinkI12  CEI    IBVI   ESI    GND    npn13G2 Nx=1
+XqsinkI13  CEI    IBVI   ESI    GND    npn13G2 Nx=1
+XqsinkI14  CEI    IBVI   ESI    GND    npn13G2 Nx=1
+XqsinkI15  CEI    IBVI   ESI    GND    npn13G2 Nx=1
+XqsinkI16  CEI    IBVI   ESI    GND    npn13G2 Nx=1
+XrsinkI    ESI    GND    GND    rppd w=10u l=53.7u                 $ I0v = 2.1 x 100 uA
+XqpmI1     PGI    IBVI   EPMI   GND    npn13G2 Nx=1                $ 100 uA for the input reference
+XqpmI2     PGI    IBVI   EPMI   GND    npn13G2 Nx=1
+XqpmI3     PGI    IBVI   EPMI   GND    npn13G2 Nx=1
+XqpmI4     PGI    IBVI   EPMI   GND    npn13G2 Nx=1
+XqpmI5     PGI    IBVI   EPMI   GND    npn13G2 Nx=1
+XqpmI6     PGI    IBVI   EPMI   GND    npn13G2 Nx=1
+XqpmI7     PGI    IBVI   EPMI   GND    npn13G2 Nx=1
+XqpmI8     PGI    IBVI   EPMI   GND    npn13G2 Nx=1
+XrpmI      EPMI   GND    GND    rppd w=5u l=57.1u                  $ equal to Xr0
+XqvgI      VGI    IBVI   EVGI   GND    npn13G2 Nx=1                $ B2 replica sink, 50 uA
+XrvgI      EVGI   GND    GND    rppd w=0.5u l=10.2u                $ 5.3k, 36 mV less for the density
+XqhsI      VBI    IBVI   EHSI   GND    npn13G2 Nx=1                $ keeps the base helper on, 50 uA
+XrhsI      EHSI   GND    GND    rppd w=0.5u l=10.2u                $ equal to Xrvg
 
-* input stage bias
-Xmp0I     PGI   PGI   VCC   VCC sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.4u pd=21.4u    $ 50 uA diode, long L for matching
-Xmp1I     N1I   PGI   VCC   VCC sg13_hv_pmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=42.8u pd=42.8u    $ 2 x Xmp0, 100 uA into the stack
-XraI      N1I   N2I   GND   rppd w=0.5u l=4.6u                $ 2.5k, fixed share of Re drop
-XqmI      N2I   BMI   GND   GND npn13G2 Nx=1                  $ Vbe multiplier
-Xrm1I     N2I   BMI   GND   rppd w=0.5u l=30u                 $ 15.6k, k = 1.78 gives the PTAT share
-Xrm2I     BMI   GND   GND   rppd w=0.5u l=38.65u              $ 20k
-XrcfI     VCC   CFI   GND   rppd w=0.5u l=15.3u               $ 8k, keeps follower Vce under 1.6 V
-XqfI      CFI   N1I   VBI   GND npn13G2 Nx=1                  $ supplies the input base current
-XcvbI     VBI   GND   cap_cmim w=36.5u l=36.5u                $ 2 pF, common-base RF ground
+* input-stage reference
+Xmp0I      PGI    PGI    VCC    VCC    sg13_hv_pmos w=80u l=2u ng=8 as=27.2p ad=27.2p ps=165.4u pd=165.4u    $ 100 uA diode
+Xmp1I      N1I    PGI    VCC    VCC    sg13_hv_pmos w=80u l=2u ng=8 as=27.2p ad=27.2p ps=165.4u pd=165.4u    $ equal to Xmp0
+XrcrI      N1I    CRI    GND    rppd w=0.5u l=5.7u                 $ 3k, holds the reference Vce under 1.6 V
+XqrI       CRI    VBI    ERI    GND    npn13G2 Nx=1                $ reference diode, density of the input
+XrrefI     ERI    GND    GND    rsil w=0.5u l=205u                 $ 2.5k rsil, rises with T for a steady re
+XqfI       CFI    N1I    VBI    GND    npn13G2 Nx=1                $ base helper of the mirror
+XrcfI      VCC    CFI    GND    rppd w=0.5u l=11.4u                $ 6k, keeps helper Vce under 1.6 V
+Xcn1I      N1I    GND    cap_cmim w=25.8u l=25.8u                  $ 1 pF, dominant pole of the helper loop
+XcvbI      VBI    GND    cap_cmim w=36.5u l=36.5u                  $ 2 pF, common-base RF ground
 
 * common-base input
-XqinI     ESTI  VBI   EINI  GND npn13G2 Nx=8                  $ 1.5 mA at tt, low RE for a small corner spread
-XreI      EINI  INI   GND   rppd w=10u l=0.8u                 $ 28 ohm, Re + re = 50 ohm
+XqinI1     ESTI   VBI    EINI   GND    npn13G2 Nx=2                $ 2 mA at tt, 20 x the reference
+XqinI2     ESTI   VBI    EINI   GND    npn13G2 Nx=2
+XqinI3     ESTI   VBI    EINI   GND    npn13G2 Nx=2
+XqinI4     ESTI   VBI    EINI   GND    npn13G2 Nx=2
+XqinI5     ESTI   VBI    EINI   GND    npn13G2 Nx=2
+XqinI6     ESTI   VBI    EINI   GND    npn13G2 Nx=2
+XqinI7     ESTI   VBI    EINI   GND    npn13G2 Nx=2
+XqinI8     ESTI   VBI    EINI   GND    npn13G2 Nx=2
+XreI1      EINI   INI    GND    rppd w=1.45u l=0.5u                $ short and wide, contacts steady the corner
+XreI2      EINI   INI    GND    rppd w=1.45u l=0.5u
+XreI3      EINI   INI    GND    rppd w=1.45u l=0.5u
+XreI4      EINI   INI    GND    rppd w=1.45u l=0.5u
 
 * B2 reference
-XrrI      VCC   SRI   GND   rppd w=0.5u l=20.2u               $ 10.5k, 0.55 V drop at 50 uA
-XmrI      VGI   VGI   SRI   SRI sg13_hv_pmos w=64u l=0.5u ng=8 as=21.8p ad=21.8p ps=134u pd=134u      $ 1:6 replica of Xmsf
-Xrb2I     VCC   B2I   GND   rppd w=1u l=6.7u                  $ 1.8k, 300 uA standing, D2 takes up to 210 uA
-XmsfI     GND   VGI   B2I   B2I sg13_hv_pmos w=384u l=0.5u ng=48 as=131p ad=131p ps=800u pd=800u    $ weak inversion, 56 mV over the codes
+XrrI       VCC    SRI    GND    rppd w=0.5u l=22.4u                $ 11.5k, 0.57 V drop at 50 uA
+XmrI       VGI    VGI    SRI    SRI    sg13_hv_pmos w=64u l=0.5u ng=8 as=21.8p ad=21.8p ps=133.4u pd=133.4u    $ 1:6 replica of Xmsf
+Xrb2I      VCC    B2I    GND    rppd w=1u l=6.7u                   $ 1.8k, 300 uA standing
+XmsfI      GND    VGI    B2I    B2I    sg13_hv_pmos w=384u l=0.5u ng=48 as=131p ad=131p ps=800.6u pd=800.6u    $ weak inversion, small move over the codes
 
 * base bypass
-Xcb1I     CTRLI GND   cap_cmim w=57.7u l=57.7u                $ 5 pF, 240 x Cje, sets phase and ratio error
-Xcb2I     B2I   GND   cap_cmim w=57.7u l=57.7u                $ equal to Xcb1
+Xcb1I      CBI    GND    cap_cmim w=70u l=70u                      $ 5 pF, holds B1 against the emitter
+
+* series feedback in the common base of the output
+XrgI       CTRLI  CBI    GND    rppd w=40u l=0.5u                  $ base feedback resistor
+XccI       ESTI   CTRLI  cap_cmim w=5.8u l=5.8u                    $ emitter to base
+Xcb2I      B2I    GND    cap_cmim w=70u l=70u                      $ equal to Xcb1
 
 * control core
-Xd1I      CTRLI CTRLI ED1I  GND npn13G2 Nx=1                  $ 1:10 to the output transistor
-Xrd1I     ED1I  CEI   GND   rppd w=14u l=0.6u                 $ 16 ohm, predistorts for the pair's RE
-Xd2I      B2I   B2I   ED2I  GND npn13G2 Nx=1                  $ 1:10 to the dump transistor
-Xrd2I     ED2I  CEI   GND   rppd w=14u l=0.6u                 $ equal to Xrd1
+Xd1I1      CTRLI  CTRLI  ED1I   GND    npn13G2 Nx=1                $ D1, 16 units for the alpha match
+Xd1I2      CTRLI  CTRLI  ED1I   GND    npn13G2 Nx=1
+Xd1I3      CTRLI  CTRLI  ED1I   GND    npn13G2 Nx=1
+Xd1I4      CTRLI  CTRLI  ED1I   GND    npn13G2 Nx=1
+Xd1I5      CTRLI  CTRLI  ED1I   GND    npn13G2 Nx=1
+Xd1I6      CTRLI  CTRLI  ED1I   GND    npn13G2 Nx=1
+Xd1I7      CTRLI  CTRLI  ED1I   GND    npn13G2 Nx=1
+Xd1I8      CTRLI  CTRLI  ED1I   GND    npn13G2 Nx=1
+Xd1I9      CTRLI  CTRLI  ED1I   GND    npn13G2 Nx=1
+Xd1I10     CTRLI  CTRLI  ED1I   GND    npn13G2 Nx=1
+Xd1I11     CTRLI  CTRLI  ED1I   GND    npn13G2 Nx=1
+Xd1I12     CTRLI  CTRLI  ED1I   GND    npn13G2 Nx=1
+Xd1I13     CTRLI  CTRLI  ED1I   GND    npn13G2 Nx=1
+Xd1I14     CTRLI  CTRLI  ED1I   GND    npn13G2 Nx=1
+Xd1I15     CTRLI  CTRLI  ED1I   GND    npn13G2 Nx=1
+Xd1I16     CTRLI  CTRLI  ED1I   GND    npn13G2 Nx=1
+Xrd1I      ED1I   CEI    GND    rsil w=2u l=21u                    $ predistorts for the pair's RE
+Xd2I1      B2I    B2I    ED2I   GND    npn13G2 Nx=1                $ D2, equal to D1
+Xd2I2      B2I    B2I    ED2I   GND    npn13G2 Nx=1
+Xd2I3      B2I    B2I    ED2I   GND    npn13G2 Nx=1
+Xd2I4      B2I    B2I    ED2I   GND    npn13G2 Nx=1
+Xd2I5      B2I    B2I    ED2I   GND    npn13G2 Nx=1
+Xd2I6      B2I    B2I    ED2I   GND    npn13G2 Nx=1
+Xd2I7      B2I    B2I    ED2I   GND    npn13G2 Nx=1
+Xd2I8      B2I    B2I    ED2I   GND    npn13G2 Nx=1
+Xd2I9      B2I    B2I    ED2I   GND    npn13G2 Nx=1
+Xd2I10     B2I    B2I    ED2I   GND    npn13G2 Nx=1
+Xd2I11     B2I    B2I    ED2I   GND    npn13G2 Nx=1
+Xd2I12     B2I    B2I    ED2I   GND    npn13G2 Nx=1
+Xd2I13     B2I    B2I    ED2I   GND    npn13G2 Nx=1
+Xd2I14     B2I    B2I    ED2I   GND    npn13G2 Nx=1
+Xd2I15     B2I    B2I    ED2I   GND    npn13G2 Nx=1
+Xd2I16     B2I    B2I    ED2I   GND    npn13G2 Nx=1
+Xrd2I      ED2I   CEI    GND    rsil w=2u l=21u                    $ equal to Xrd1
 
 * output and dump pair
-XqoutI    OUTI  CTRLI ESTI  GND npn13G2 Nx=10                 $ 165 uA per emitter at full scale
-XqdumpI   VCC   B2I   ESTI  GND npn13G2 Nx=10                 $ equal to Xqout
+XqoutI1    OUTI   CTRLI  ESTI   GND    npn13G2 Nx=1                $ output, eight units
+XqoutI2    OUTI   CTRLI  ESTI   GND    npn13G2 Nx=1
+XqoutI3    OUTI   CTRLI  ESTI   GND    npn13G2 Nx=1
+XqoutI4    OUTI   CTRLI  ESTI   GND    npn13G2 Nx=1
+XqoutI5    OUTI   CTRLI  ESTI   GND    npn13G2 Nx=1
+XqoutI6    OUTI   CTRLI  ESTI   GND    npn13G2 Nx=1
+XqoutI7    OUTI   CTRLI  ESTI   GND    npn13G2 Nx=1
+XqoutI8    OUTI   CTRLI  ESTI   GND    npn13G2 Nx=1
+XqdumpI1   VCC    B2I    ESTI   GND    npn13G2 Nx=1                $ dump, equal to the output
+XqdumpI2   VCC    B2I    ESTI   GND    npn13G2 Nx=1
+XqdumpI3   VCC    B2I    ESTI   GND    npn13G2 Nx=1
+XqdumpI4   VCC    B2I    ESTI   GND    npn13G2 Nx=1
+XqdumpI5   VCC    B2I    ESTI   GND    npn13G2 Nx=1
+XqdumpI6   VCC    B2I    ESTI   GND    npn13G2 Nx=1
+XqdumpI7   VCC    B2I    ESTI   GND    npn13G2 Nx=1
+XqdumpI8   VCC    B2I    ESTI   GND    npn13G2 Nx=1
 
 * ------------------------------------------------------------------ path Q
-* bias pin and mirrors
-Xq0Q      IBVQ  IBVQ  E0Q   GND npn13G2 Nx=1                  $ pin diode, 0.95 V at tt
-Xr0Q      E0Q   GND   GND   rppd w=1u l=5.5u                  $ 1.5k, 0.15 V sets the mirror ratios
-XqsinkQ   CEQ   IBVQ  ESQ   GND npn13G2 Nx=2                  $ I0v sink, same density as the pin diode
-XrsinkQ   ESQ   GND   GND   rppd w=2u l=5.12u                 $ 700 ohm, I0v = 2.1 x 100 uA
-XqpmQ     PGQ   IBVQ  EPMQ  GND npn13G2 Nx=1                  $ PMOS mirror reference
-XrpmQ     EPMQ  GND   GND   rppd w=0.5u l=5.57u               $ 3k, 50 uA
-XqvgQ     VGQ   IBVQ  EVGQ  GND npn13G2 Nx=1                  $ B2 replica sink
-XrvgQ     EVGQ  GND   GND   rppd w=0.5u l=5.57u               $ 3k, 50 uA
-XqfsQ     VBQ   IBVQ  EFSQ  GND npn13G2 Nx=1                  $ base follower sink
-XrfsQ     EFSQ  GND   GND   rppd w=0.5u l=5.57u               $ 3k, 50 uA
+* bias pin and its copies
+Xq0Q1      IBVQ   IBVQ   E0Q    GND    npn13G2 Nx=1                $ pin diode, eight units for matching
+Xq0Q2      IBVQ   IBVQ   E0Q    GND    npn13G2 Nx=1
+Xq0Q3      IBVQ   IBVQ   E0Q    GND    npn13G2 Nx=1
+Xq0Q4      IBVQ   IBVQ   E0Q    GND    npn13G2 Nx=1
+Xq0Q5      IBVQ   IBVQ   E0Q    GND    npn13G2 Nx=1
+Xq0Q6      IBVQ   IBVQ   E0Q    GND    npn13G2 Nx=1
+Xq0Q7      IBVQ   IBVQ   E0Q    GND    npn13G2 Nx=1
+Xq0Q8      IBVQ   IBVQ   E0Q    GND    npn13G2 Nx=1
+Xr0Q       E0Q    GND    GND    rppd w=5u l=57.1u                  $ 3k, 0.3 V at 100 uA sets every copy
+XqsinkQ1   CEQ    IBVQ   ESQ    GND    npn13G2 Nx=1                $ I0v sink, 16 units against 8 for I/Q match
+XqsinkQ2   CEQ    IBVQ   ESQ    GND    npn13G2 Nx=1
+XqsinkQ3   CEQ    IBVQ   ESQ    GND    npn13G2 Nx=1
+XqsinkQ4   CEQ    IBVQ   ESQ    GND    npn13G2 Nx=1
+XqsinkQ5   CEQ    IBVQ   ESQ    GND    npn13G2 Nx=1
+XqsinkQ6   CEQ    IBVQ   ESQ    GND    npn13G2 Nx=1
+XqsinkQ7   CEQ    IBVQ   ESQ    GND    npn13G2 Nx=1
+XqsinkQ8   CEQ    IBVQ   ESQ    GND    npn13G2 Nx=1
+XqsinkQ9   CEQ    IBVQ   ESQ    GND    npn13G2 Nx=1
+XqsinkQ10  CEQ    IBVQ   ESQ    GND    npn13G2 Nx=1
+XqsinkQ11  CEQ    IBVQ   ESQ    GND    npn13G2 Nx=1
+XqsinkQ12  CEQ    IBVQ   ESQ    GND    npn13G2 Nx=1
+XqsinkQ13  CEQ    IBVQ   ESQ    GND    npn13G2 Nx=1
+XqsinkQ14  CEQ    IBVQ   ESQ    GND    npn13G2 Nx=1
+XqsinkQ15  CEQ    IBVQ   ESQ    GND    npn13G2 Nx=1
+XqsinkQ16  CEQ    IBVQ   ESQ    GND    npn13G2 Nx=1
+XrsinkQ    ESQ    GND    GND    rppd w=10u l=53.7u                 $ I0v = 2.1 x 100 uA
+XqpmQ1     PGQ    IBVQ   EPMQ   GND    npn13G2 Nx=1                $ 100 uA for the input reference
+XqpmQ2     PGQ    IBVQ   EPMQ   GND    npn13G2 Nx=1
+XqpmQ3     PGQ    IBVQ   EPMQ   GND    npn13G2 Nx=1
+XqpmQ4     PGQ    IBVQ   EPMQ   GND    npn13G2 Nx=1
+XqpmQ5     PGQ    IBVQ   EPMQ   GND    npn13G2 Nx=1
+XqpmQ6     PGQ    IBVQ   EPMQ   GND    npn13G2 Nx=1
+XqpmQ7     PGQ    IBVQ   EPMQ   GND    npn13G2 Nx=1
+XqpmQ8     PGQ    IBVQ   EPMQ   GND    npn13G2 Nx=1
+XrpmQ      EPMQ   GND    GND    rppd w=5u l=57.1u                  $ equal to Xr0
+XqvgQ      VGQ    IBVQ   EVGQ   GND    npn13G2 Nx=1                $ B2 replica sink, 50 uA
+XrvgQ      EVGQ   GND    GND    rppd w=0.5u l=10.2u                $ 5.3k, 36 mV less for the density
+XqhsQ      VBQ    IBVQ   EHSQ   GND    npn13G2 Nx=1                $ keeps the base helper on, 50 uA
+XrhsQ      EHSQ   GND    GND    rppd w=0.5u l=10.2u                $ equal to Xrvg
 
-* input stage bias
-Xmp0Q     PGQ   PGQ   VCC   VCC sg13_hv_pmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.4u pd=21.4u    $ 50 uA diode, long L for matching
-Xmp1Q     N1Q   PGQ   VCC   VCC sg13_hv_pmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=42.8u pd=42.8u    $ 2 x Xmp0, 100 uA into the stack
-XraQ      N1Q   N2Q   GND   rppd w=0.5u l=4.6u                $ 2.5k, fixed share of Re drop
-XqmQ      N2Q   BMQ   GND   GND npn13G2 Nx=1                  $ Vbe multiplier
-Xrm1Q     N2Q   BMQ   GND   rppd w=0.5u l=30u                 $ 15.6k, k = 1.78 gives the PTAT share
-Xrm2Q     BMQ   GND   GND   rppd w=0.5u l=38.65u              $ 20k
-XrcfQ     VCC   CFQ   GND   rppd w=0.5u l=15.3u               $ 8k, keeps follower Vce under 1.6 V
-XqfQ      CFQ   N1Q   VBQ   GND npn13G2 Nx=1                  $ supplies the input base current
-XcvbQ     VBQ   GND   cap_cmim w=36.5u l=36.5u                $ 2 pF, common-base RF ground
+* input-stage reference
+Xmp0Q      PGQ    PGQ    VCC    VCC    sg13_hv_pmos w=80u l=2u ng=8 as=27.2p ad=27.2p ps=165.4u pd=165.4u    $ 100 uA diode
+Xmp1Q      N1Q    PGQ    VCC    VCC    sg13_hv_pmos w=80u l=2u ng=8 as=27.2p ad=27.2p ps=165.4u pd=165.4u    $ equal to Xmp0
+XrcrQ      N1Q    CRQ    GND    rppd w=0.5u l=5.7u                 $ 3k, holds the reference Vce under 1.6 V
+XqrQ       CRQ    VBQ    ERQ    GND    npn13G2 Nx=1                $ reference diode, density of the input
+XrrefQ     ERQ    GND    GND    rsil w=0.5u l=205u                 $ 2.5k rsil, rises with T for a steady re
+XqfQ       CFQ    N1Q    VBQ    GND    npn13G2 Nx=1                $ base helper of the mirror
+XrcfQ      VCC    CFQ    GND    rppd w=0.5u l=11.4u                $ 6k, keeps helper Vce under 1.6 V
+Xcn1Q      N1Q    GND    cap_cmim w=25.8u l=25.8u                  $ 1 pF, dominant pole of the helper loop
+XcvbQ      VBQ    GND    cap_cmim w=36.5u l=36.5u                  $ 2 pF, common-base RF ground
 
 * common-base input
-XqinQ     ESTQ  VBQ   EINQ  GND npn13G2 Nx=8                  $ 1.5 mA at tt, low RE for a small corner spread
-XreQ      EINQ  INQ   GND   rppd w=10u l=0.8u                 $ 28 ohm, Re + re = 50 ohm
+XqinQ1     ESTQ   VBQ    EINQ   GND    npn13G2 Nx=2                $ 2 mA at tt, 20 x the reference
+XqinQ2     ESTQ   VBQ    EINQ   GND    npn13G2 Nx=2
+XqinQ3     ESTQ   VBQ    EINQ   GND    npn13G2 Nx=2
+XqinQ4     ESTQ   VBQ    EINQ   GND    npn13G2 Nx=2
+XqinQ5     ESTQ   VBQ    EINQ   GND    npn13G2 Nx=2
+XqinQ6     ESTQ   VBQ    EINQ   GND    npn13G2 Nx=2
+XqinQ7     ESTQ   VBQ    EINQ   GND    npn13G2 Nx=2
+XqinQ8     ESTQ   VBQ    EINQ   GND    npn13G2 Nx=2
+XreQ1      EINQ   INQ    GND    rppd w=1.45u l=0.5u                $ short and wide, contacts steady the corner
+XreQ2      EINQ   INQ    GND    rppd w=1.45u l=0.5u
+XreQ3      EINQ   INQ    GND    rppd w=1.45u l=0.5u
+XreQ4      EINQ   INQ    GND    rppd w=1.45u l=0.5u
 
 * B2 reference
-XrrQ      VCC   SRQ   GND   rppd w=0.5u l=20.2u               $ 10.5k, 0.55 V drop at 50 uA
-XmrQ      VGQ   VGQ   SRQ   SRQ sg13_hv_pmos w=64u l=0.5u ng=8 as=21.8p ad=21.8p ps=134u pd=134u      $ 1:6 replica of Xmsf
-Xrb2Q     VCC   B2Q   GND   rppd w=1u l=6.7u                  $ 1.8k, 300 uA standing, D2 takes up to 210 uA
-XmsfQ     GND   VGQ   B2Q   B2Q sg13_hv_pmos w=384u l=0.5u ng=48 as=131p ad=131p ps=800u pd=800u    $ weak inversion, 56 mV over the codes
+XrrQ       VCC    SRQ    GND    rppd w=0.5u l=22.4u                $ 11.5k, 0.57 V drop at 50 uA
+XmrQ       VGQ    VGQ    SRQ    SRQ    sg13_hv_pmos w=64u l=0.5u ng=8 as=21.8p ad=21.8p ps=133.4u pd=133.4u    $ 1:6 replica of Xmsf
+Xrb2Q      VCC    B2Q    GND    rppd w=1u l=6.7u                   $ 1.8k, 300 uA standing
+XmsfQ      GND    VGQ    B2Q    B2Q    sg13_hv_pmos w=384u l=0.5u ng=48 as=131p ad=131p ps=800.6u pd=800.6u    $ weak inversion, small move over the codes
 
 * base bypass
-Xcb1Q     CTRLQ GND   cap_cmim w=57.7u l=57.7u                $ 5 pF, 240 x Cje, sets phase and ratio error
-Xcb2Q     B2Q   GND   cap_cmim w=57.7u l=57.7u                $ equal to Xcb1
+Xcb1Q      CBQ    GND    cap_cmim w=70u l=70u                      $ 5 pF, holds B1 against the emitter
+
+* series feedback in the common base of the output
+XrgQ       CTRLQ  CBQ    GND    rppd w=40u l=0.5u                  $ base feedback resistor
+XccQ       ESTQ   CTRLQ  cap_cmim w=5.8u l=5.8u                    $ emitter to base
+Xcb2Q      B2Q    GND    cap_cmim w=70u l=70u                      $ equal to Xcb1
 
 * control core
-Xd1Q      CTRLQ CTRLQ ED1Q  GND npn13G2 Nx=1                  $ 1:10 to the output transistor
-Xrd1Q     ED1Q  CEQ   GND   rppd w=14u l=0.6u                 $ 16 ohm, predistorts for the pair's RE
-Xd2Q      B2Q   B2Q   ED2Q  GND npn13G2 Nx=1                  $ 1:10 to the dump transistor
-Xrd2Q     ED2Q  CEQ   GND   rppd w=14u l=0.6u                 $ equal to Xrd1
+Xd1Q1      CTRLQ  CTRLQ  ED1Q   GND    npn13G2 Nx=1                $ D1, 16 units for the alpha match
+Xd1Q2      CTRLQ  CTRLQ  ED1Q   GND    npn13G2 Nx=1
+Xd1Q3      CTRLQ  CTRLQ  ED1Q   GND    npn13G2 Nx=1
+Xd1Q4      CTRLQ  CTRLQ  ED1Q   GND    npn13G2 Nx=1
+Xd1Q5      CTRLQ  CTRLQ  ED1Q   GND    npn13G2 Nx=1
+Xd1Q6      CTRLQ  CTRLQ  ED1Q   GND    npn13G2 Nx=1
+Xd1Q7      CTRLQ  CTRLQ  ED1Q   GND    npn13G2 Nx=1
+Xd1Q8      CTRLQ  CTRLQ  ED1Q   GND    npn13G2 Nx=1
+Xd1Q9      CTRLQ  CTRLQ  ED1Q   GND    npn13G2 Nx=1
+Xd1Q10     CTRLQ  CTRLQ  ED1Q   GND    npn13G2 Nx=1
+Xd1Q11     CTRLQ  CTRLQ  ED1Q   GND    npn13G2 Nx=1
+Xd1Q12     CTRLQ  CTRLQ  ED1Q   GND    npn13G2 Nx=1
+Xd1Q13     CTRLQ  CTRLQ  ED1Q   GND    npn13G2 Nx=1
+Xd1Q14     CTRLQ  CTRLQ  ED1Q   GND    npn13G2 Nx=1
+Xd1Q15     CTRLQ  CTRLQ  ED1Q   GND    npn13G2 Nx=1
+Xd1Q16     CTRLQ  CTRLQ  ED1Q   GND    npn13G2 Nx=1
+Xrd1Q      ED1Q   CEQ    GND    rsil w=2u l=21u                    $ predistorts for the pair's RE
+Xd2Q1      B2Q    B2Q    ED2Q   GND    npn13G2 Nx=1                $ D2, equal to D1
+Xd2Q2      B2Q    B2Q    ED2Q   GND    npn13G2 Nx=1
+Xd2Q3      B2Q    B2Q    ED2Q   GND    npn13G2 Nx=1
+Xd2Q4      B2Q    B2Q    ED2Q   GND    npn13G2 Nx=1
+Xd2Q5      B2Q    B2Q    ED2Q   GND    npn13G2 Nx=1
+Xd2Q6      B2Q    B2Q    ED2Q   GND    npn13G2 Nx=1
+Xd2Q7      B2Q    B2Q    ED2Q   GND    npn13G2 Nx=1
+Xd2Q8      B2Q    B2Q    ED2Q   GND    npn13G2 Nx=1
+Xd2Q9      B2Q    B2Q    ED2Q   GND    npn13G2 Nx=1
+Xd2Q10     B2Q    B2Q    ED2Q   GND    npn13G2 Nx=1
+Xd2Q11     B2Q    B2Q    ED2Q   GND    npn13G2 Nx=1
+Xd2Q12     B2Q    B2Q    ED2Q   GND    npn13G2 Nx=1
+Xd2Q13     B2Q    B2Q    ED2Q   GND    npn13G2 Nx=1
+Xd2Q14     B2Q    B2Q    ED2Q   GND    npn13G2 Nx=1
+Xd2Q15     B2Q    B2Q    ED2Q   GND    npn13G2 Nx=1
+Xd2Q16     B2Q    B2Q    ED2Q   GND    npn13G2 Nx=1
+Xrd2Q      ED2Q   CEQ    GND    rsil w=2u l=21u                    $ equal to Xrd1
 
 * output and dump pair
-XqoutQ    OUTQ  CTRLQ ESTQ  GND npn13G2 Nx=10                 $ 165 uA per emitter at full scale
-XqdumpQ   VCC   B2Q   ESTQ  GND npn13G2 Nx=10                 $ equal to Xqout
+XqoutQ1    OUTQ   CTRLQ  ESTQ   GND    npn13G2 Nx=1                $ output, eight units
+XqoutQ2    OUTQ   CTRLQ  ESTQ   GND    npn13G2 Nx=1
+XqoutQ3    OUTQ   CTRLQ  ESTQ   GND    npn13G2 Nx=1
+XqoutQ4    OUTQ   CTRLQ  ESTQ   GND    npn13G2 Nx=1
+XqoutQ5    OUTQ   CTRLQ  ESTQ   GND    npn13G2 Nx=1
+XqoutQ6    OUTQ   CTRLQ  ESTQ   GND    npn13G2 Nx=1
+XqoutQ7    OUTQ   CTRLQ  ESTQ   GND    npn13G2 Nx=1
+XqoutQ8    OUTQ   CTRLQ  ESTQ   GND    npn13G2 Nx=1
+XqdumpQ1   VCC    B2Q    ESTQ   GND    npn13G2 Nx=1                $ dump, equal to the output
+XqdumpQ2   VCC    B2Q    ESTQ   GND    npn13G2 Nx=1
+XqdumpQ3   VCC    B2Q    ESTQ   GND    npn13G2 Nx=1
+XqdumpQ4   VCC    B2Q    ESTQ   GND    npn13G2 Nx=1
+XqdumpQ5   VCC    B2Q    ESTQ   GND    npn13G2 Nx=1
+XqdumpQ6   VCC    B2Q    ESTQ   GND    npn13G2 Nx=1
+XqdumpQ7   VCC    B2Q    ESTQ   GND    npn13G2 Nx=1
+XqdumpQ8   VCC    B2Q    ESTQ   GND    npn13G2 Nx=1
 
 .ends fq_vga_pair
