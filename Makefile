@@ -51,10 +51,10 @@ build/layout/fq_bias.mag: layout/fq_bias.tcl build/layout/fq_bias_rppd.gds
 	rm -f $@ && $(MAGIC) layout/fq_bias.tcl </dev/null && test -s $@
 
 # Extracted netlists for the macro benches, parallel fingers merged
-build/merged/%.spice: build/layout/%.mag signoff/%.toml scripts/merge_parallel.py
+build/merged/%.spice: build/layout/%.mag signoff/%.toml spice/%.sp scripts/merge_parallel.py
 	mkdir -p build/merged
 	signoff extract signoff/$*.toml $*
-	$(PYTHON) scripts/merge_parallel.py build/extracted/$*.spice $@
+	$(PYTHON) scripts/merge_parallel.py build/extracted/$*.spice spice/$*.sp $@
 
 layout: build/merged/fq_swap.spice build/merged/fq_bias.spice
 

@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 """Merge the parallel MOS fingers of a flat extracted netlist.
 
-    python3 scripts/merge_parallel.py EXTRACTED.spice MERGED.spice
+    python3 scripts/merge_parallel.py EXTRACTED.spice SCHEMATIC.sp MERGED.spice
 
 Magic writes every finger of a drawn MOS as a device of its own, which
 multiplies the operating-point cost of the macro benches tenfold for the
@@ -12,6 +12,10 @@ bias arrays. Fingers with the same model, gate length, gate, bulk and
 drain/source nets become one device whose w, ng, ad, as, pd and ps are the
 sums of its fingers', as the LVS match reduces them. Every other line
 (resistors, capacitors, the subcircuit lines) is kept as it is.
+
+A merged device whose model, length and nets match exactly one device of
+the schematic takes that device's name, so a bench can probe it by the same
+name on the schematic and on the layout.
 """
 
 import re
@@ -46,7 +50,28 @@ def joined(lines):
     return out
 
 
-def merge(lines):
+def device_key(words, params):
+    drain, gate, source, bulk, model = words[1:6]
+    return (model, gate.lower(), bulk.lower(), tuple(sorted((drain.lower(), source.lower()))),
+            round(number(params["l"]) * 1e9, 1))
+
+
+def schematic_names(lines):
+    """Schematic MOS names by device key, for keys held by one device only."""
+    names = {}
+    for line in joined(lines):
+        words = line.split()
+        if len(words) < 6 or words[0][:1].lower() != "x" or words[5] not in MOS_MODELS:
+            continue
+        params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        params = {key.lower(): value for key, value in params.items()}
+        if "l" not in params:
+            raise NetlistError("schematic device %s has no l" % words[0])
+        names.setdefault(device_key(words, params), []).append(words[0])
+    return {key: found[0] for key, found in names.items() if len(found) == 1}
+
+
+def merge(lines, names=None):
     merged = []
     groups = {}
     fingers = 0
@@ -66,9 +91,9 @@ def merge(lines):
             if key not in params:
                 raise NetlistError("%s has no %s" % (name, key))
         fingers += 1
-        key = (model, gate, bulk, tuple(sorted((drain, source))), number(params["l"]))
+        key = device_key(words, params)
         if key not in groups:
-            groups[key] = {"name": name, "nets": (drain, gate, source, bulk), "model": model,
+            groups[key] = {"name": (names or {}).get(key, name), "nets": (drain, gate, source, bulk), "model": model,
                            "l": params["l"], "ng": 0, "extra": {},
                            "sums": dict.fromkeys(SUMMED, 0.0)}
             merged.append(key)
@@ -103,17 +128,20 @@ def merge(lines):
 
 
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) != 4:
         sys.exit(__doc__)
     with open(argv[1]) as handle:
         lines = handle.readlines()
-    if not any(line.lower().startswith(".subckt") for line in lines):
-        sys.exit("merge_parallel: %s holds no subcircuit" % argv[1])
+    with open(argv[2]) as handle:
+        schematic = handle.readlines()
+    for path, text in ((argv[1], lines), (argv[2], schematic)):
+        if not any(line.lower().startswith(".subckt") for line in text):
+            sys.exit("merge_parallel: %s holds no subcircuit" % path)
     try:
-        text, fingers, devices = merge(lines)
+        text, fingers, devices = merge(lines, schematic_names(schematic))
     except NetlistError as error:
         sys.exit("merge_parallel: %s" % error)
-    with open(argv[2], "w") as handle:
+    with open(argv[3], "w") as handle:
         handle.write("* %s with parallel MOS fingers merged by scripts/merge_parallel.py\n" % argv[1])
         handle.write("\n".join(text) + "\n")
     print("merge_parallel: %d fingers into %d devices" % (fingers, devices))
