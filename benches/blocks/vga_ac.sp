@@ -116,7 +116,7 @@ while j lt 16
   if vce gt vcemax
     let vcemax = vce
   end
-  let vce = {$pl}.vcc - {$pl}.xpair.esti
+  let vce = {$pl}.xpair.dci - {$pl}.xpair.esti
   if vce gt vcedmax
     let vcedmax = vce
   end
@@ -152,14 +152,6 @@ while j lt 16
     let i0v = i0v + {$pl}.@q.xpair.xqsinki6.qnpn13g2[ic]*1e6
     let i0v = i0v + {$pl}.@q.xpair.xqsinki7.qnpn13g2[ic]*1e6
     let i0v = i0v + {$pl}.@q.xpair.xqsinki8.qnpn13g2[ic]*1e6
-    let i0v = i0v + {$pl}.@q.xpair.xqsinki9.qnpn13g2[ic]*1e6
-    let i0v = i0v + {$pl}.@q.xpair.xqsinki10.qnpn13g2[ic]*1e6
-    let i0v = i0v + {$pl}.@q.xpair.xqsinki11.qnpn13g2[ic]*1e6
-    let i0v = i0v + {$pl}.@q.xpair.xqsinki12.qnpn13g2[ic]*1e6
-    let i0v = i0v + {$pl}.@q.xpair.xqsinki13.qnpn13g2[ic]*1e6
-    let i0v = i0v + {$pl}.@q.xpair.xqsinki14.qnpn13g2[ic]*1e6
-    let i0v = i0v + {$pl}.@q.xpair.xqsinki15.qnpn13g2[ic]*1e6
-    let i0v = i0v + {$pl}.@q.xpair.xqsinki16.qnpn13g2[ic]*1e6
   end
   alter vpq acmag = 0
   ac lin 3 13.5e9 15.5e9

@@ -52,9 +52,10 @@ rload  rfout 0 50
 .control
 tran 0.5p 2n 1n
 let vce_out  = v(outi) - v(xpair.esti)
-let vce_dump = v(vcc) - v(xpair.esti)
+let vce_dump = v(xpair.dci) - v(xpair.esti)
 let vce_in   = v(xpair.esti) - v(xpair.eini)
 let vce_outq = v(outq) - v(xpair.estq)
+let vce_dumpq = v(xpair.dcq) - v(xpair.estq)
 let vce_inq  = v(xpair.estq) - v(xpair.einq)
 let vbc_in   = v(xpair.vbi) - v(xpair.esti)
 let vce_quad = max(v(outp) - v(xs2di.coll1), v(outn) - v(xs2di.coll1))
@@ -65,6 +66,7 @@ meas tran m_vce_in_peak_v  max vce_in from=1n
 meas tran m_vce_in_least_v min vce_in from=1n
 meas tran m_vbc_in_peak_v  max vbc_in from=1n
 meas tran m_vce_outq_peak_v max vce_outq from=1n
+meas tran m_vce_dumpq_peak_v max vce_dumpq from=1n
 meas tran m_vce_inq_peak_v max vce_inq from=1n
 meas tran m_s2d_quad_vce_peak_v max vce_quad from=1n
 meas tran m_vout_pp_v      pp v(outi) from=1n
@@ -75,6 +77,7 @@ echo "vce_in_peak_v = $&m_vce_in_peak_v"
 echo "vce_in_least_v = $&m_vce_in_least_v"
 echo "vbc_in_peak_v = $&m_vbc_in_peak_v"
 echo "vce_outq_peak_v = $&m_vce_outq_peak_v"
+echo "vce_dumpq_peak_v = $&m_vce_dumpq_peak_v"
 echo "vce_inq_peak_v = $&m_vce_inq_peak_v"
 echo "s2d_quad_vce_peak_v = $&m_s2d_quad_vce_peak_v"
 echo "vout_pp_v = $&m_vout_pp_v"
