@@ -199,3 +199,47 @@ rppd rejected in a hand-run deck            An rppd instance named with R is rea
                                             current is lost at the next op
 ==========================================  ==============================================  ==============================================
 
+
+
+5. Repairs after the review of the first circuit
+================================================================================
+
+The table lists the failures met while making the repairs L1 to L10 of the
+forquad design review, Section 4, with their cause and fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ps_p1db at ff_cold warned at the -3 dBm step (quad Vce 1.601 to
+       1.605 V) as soon as fq_ind had its own DC resistance.
+     - OUTP had sat 0.15 V below VCC only through the RF loss of the feed
+       coils, which a real coil does not have at DC; the quad bases were
+       0.18 V below VCC.
+     - A 0.25 V rppd feed for both quad pairs and the quad bases 0.33 V
+       below VCC. A diagnostic copy of ps_p1db that prints each quad and
+       pair Vce per step then gave 1.586 V for the quads at 0 dBm at
+       ff_cold, 14 mV under the limit.
+   * - Too little margin at 0 dBm with that split.
+     - The quad Vce is the quad base drop plus Vbe less the feed drop, and
+       the output swings 0.6 V a side at 0 dBm.
+     - Feed drop raised to 0.36 V (47 ohm, then 51 ohm for 0.39 V) and quad
+       bases to 0.38 V below VCC: 1.547 V for the quads at ff_cold, and
+       1.449 V for the quads and 1.504 V for the pair at ff, 85 C,
+       2.625 V, the highest Vce that the ranges allow.
+   * - ps_monitor failed on the extracted swap switch (no such device
+       xsai).
+     - Magic writes each finger as a device of its own with a number for a
+       name, so the probes of the schematic names found nothing.
+     - scripts/merge_parallel.py merges the parallel fingers (1241 into 94
+       devices for fq_bias, 60 into 8 for fq_swap) and gives each merged
+       device the schematic name whose nets it matches.
+   * - An operating point of the macro took about 28 s with the bias arrays
+       extracted, against 3.5 s on the schematic (ps_monitor 8 minutes at
+       tt).
+     - 1241 finger devices, each a PSP instance with its internal nodes.
+     - The merged netlist above, which the macro configuration names as the
+       extracted view of fq_bias and fq_swap (ps_monitor 83 s at tt).

@@ -174,3 +174,121 @@ oscillation would also disturb, but it judges only power.
 
 The kick covers 16 of the 64 states, and no bench proves the absence of an
 unstable pole in every state.
+
+4. Review of the first circuit
+================================================================================
+
+The first whole circuit was read device by device and its sign-off run was
+repeated on a clean clone. The table gives each finding (L1 to L10) with its
+failing case, the repair and the run or test that now covers it. Figures
+named "macro" come from ``signoff sim signoff/forquad.toml BENCH --corner C
+--samples 0`` on the tree after the repair, with the swap switch and bias
+arrays extracted and the other blocks on the schematic. Block figures come
+from the block configurations under benches/blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - ngspice checks the kit's device limits only in op, dc and tran, so
+       an ``ac`` or ``sp`` state is never checked: ps_ac checked one of its
+       64 operating points and ps_stab none, and the coverage that R6 gave
+       did not hold.
+     - serious
+     - R6's entry above is corrected here: warn=1 covers the operating point
+       that each deck solves in op, dc or tran, not the states of an ac or
+       sp sweep. @L1FIX@
+     - @L1COV@
+   * - L2
+     - With VCC and IREF up and VDDL at 0 the level shifters have no
+       pull-down, so every CODEB, SW, SWB, POL and POLB sat at 0 V: all
+       sixteen array devices and both swap paths on, CTRLI at 2.46 V and the
+       VGA input HBT near Vce 1.58 V.
+     - serious
+     - @L2FIX@
+     - @L2COV@
+   * - L3
+     - fq_ind put omega L / 12 in series at DC too, so 25 ohm of the VGA
+       input bias, 29 mV of the S2D tail and the 0.15 V OUTP drop came from
+       a loss that a spiral does not have at DC.
+     - serious
+     - fq_ind has a DC resistance of its own (1 ohm per nH) and the rest of
+       its 14.5 GHz loss in a parallel resistor solved for Q = 12 exactly
+       (12.63 at 13.5 GHz, 11.41 at 15.5 GHz). Every intended drop is now an
+       rppd: 100 ohm (two in series) under each VGA emitter choke, bypassed by 5 pF, 30 ohm under the S2D tail
+       coil (the drop that the replica copies), and a 51 ohm feed (0.39 V)
+       for both quad pairs in fq_balun, which sets OUTP and OUTN within
+       16 mV of each other.
+     - Block benches ``vga_ac``, ``fq_s2d_ac`` and ``fq_balun_cm`` at the
+       four corners, and every macro row.
+   * - L4
+     - The VGA input current was set by the difference of I Ra + k Vbe and
+       2 Vbe (47 mV at ff_cold), so it fell to 0.93 mA there and input P1dB
+       was -6.56 dBm.
+     - serious
+     - The input HBT is now a mirror of a reference diode at the density of
+       the input device (leverage 1), fed from a PMOS copy of IBVx through an
+       rsil reference resistor whose rise with temperature holds re + Re
+       steady. Input current 1.96 mA (tt), 1.66 mA (ss_cold), 2.41 mA
+       (ss_hot), 1.46 mA (ff_cold); Rin 49.9, 51.9, 51.9 and 48.2 ohm
+       (``vga_ac``).
+     - Rows input_p1db and input_p1db_stretch at every corner; @L4IREF@
+   * - L5
+     - At 0 dBm and ff_cold the quads reached Vce 1.610 V, so the stepped
+       sweep had been cut to -1 dBm; at ff, 85 C and 2.625 V the S2D pair
+       reached 1.6004 V at -6 dBm.
+     - serious
+     - Quad bases moved to 0.38 V below VCC and the quad collectors fed
+       through the 0.39 V rppd of L3, so the stack between OUTP/OUTN and
+       the S2D emitters splits its Vce between pair and quad; the 0 dBm
+       step is back in ps_p1db.
+     - ps_p1db with the 0 dBm step at every corner (warn=1 fails a limit
+       warning). A diagnostic copy that prints every quad and pair Vce per
+       step, run at ff_cold and at ff, 85 C, 2.625 V, gave the largest
+       quad Vce 1.547 V and 1.449 V and the largest pair Vce 1.378 V and
+       1.504 V at 0 dBm, with the 47 ohm feed of the first try.
+   * - L6
+     - Mean gain -2.43 dB at ss_hot, and a band tilt of 3.7 dB at ss_hot.
+     - serious
+     - VGA gain at the largest code at 14.5 GHz raised from 5.35 to
+       8.57 dB at ss_hot (wider, damped and re-centred load, mirrored input
+       current), and within 0.6 dB from 13.5 to 15.5 GHz at every corner
+       (``vga_ac``).
+     - Row mean_gain, and ps_ac's band_gain_spread_db at every corner.
+       Macro at ss_hot: mean gain -0.22 dB, band spread 1.88 dB; at
+       ff_cold 3.51 dB and 1.85 dB.
+   * - L7
+     - No series-feedback phase compensation; insertion phase moved 1.0 to
+       1.6 deg over the 16 currents.
+     - minor
+     - A base resistor between CTRLx and the bypassed output base, and a
+       cap_cmim from the steering emitters to CTRLx, so the output base
+       follows the emitter by the share that cancels the phase of the
+       current split.
+     - ``vga_ac`` at the four corners: phase spread at 14.5 GHz 0.23 deg
+       (tt), 0.59 (ss_cold), 0.69 (ss_hot), 0.59 (ff_cold), against 1.12,
+       1.02, 1.57 and 0.69 deg before. The 0.5 deg aim is met at tt only.
+   * - L8
+     - mu 1.00005 at 0.1 GHz, where RFOUT sees only its DC block.
+     - minor
+     - A 2 kohm rppd from RFOUT to ground in fq_balun (0.1 dB in band).
+     - Row stability: least mu 1.058 at 0.1 GHz at ff_cold (``mu_min_ghz``
+       printed by ps_stab).
+   * - L9
+     - Phase error with mismatch 2.57 deg worst of eight samples, 3.65 deg
+       in another draw.
+     - serious
+     - @L9FIX@
+     - @L9COV@
+   * - L10
+     - 222 CPU-minutes for CI, one operating point of fq_top 1582 Newton
+       iterations through dynamic gmin stepping.
+     - serious
+     - @L10FIX@
+     - @L10COV@
