@@ -4,8 +4,8 @@
 # The cell holds two instances of one half, the Q half mirrored about the
 # vertical axis, so every device, wire and port of the I path has its image
 # in the Q path. OUTI and OUTQ, INI and INQ, CTRLI and CTRLQ and IBVI and
-# IBVQ therefore extract to equal capacitance; the halves meet only at the
-# VCC and GND bridges on the axis.
+# IBVQ therefore extract to equal capacitance, far within 1 fF. The halves
+# meet only at the VCC and GND bridges on the axis.
 #
 # Inside a half the steering pair is one row of unit transistors, output and
 # dump interleaved, with the input transistors in the row below, so the
@@ -58,13 +58,15 @@ proc via {layer x y {half 0.15}} {
 set table {}
 set terms {}
 
-# device: kind name sizes row gap-before (x y for row "free")
+# device: kind, name, sizes, row and the gap before it; a device outside the
+# rows (row "free") gives its height over channel 1 instead of the gap
 proc dev {kind name sizes row gap} {
     global table
     lappend table $kind $name $sizes $row $gap
 }
 
-# pin: net, direction (up, down, none) and riser offset from the device centre
+# pin: net, direction (up, down, none, or near for a device outside the
+# rows) and the riser's offset from the device centre
 proc pins {name args} {
     global terms
     foreach {p net dir dx} $args {lappend terms $name $p $net $dir $dx}
@@ -207,7 +209,7 @@ dev rv xrref {w 0.5 l 205 res rsil} free 0
 pins xrref B er near 0   T gnd near 0
 
 # port nets, their names in the I and Q halves, and the channel whose track
-# carries the label (trunk: on the Metal4 trunk)
+# carries the label
 set ports {in INI INQ 1 out OUTI OUTQ 3 ctrl CTRLI CTRLQ 2 ibv IBVI IBVQ 8}
 
 # nets whose tracks run to the axis, joined there to the mirror

@@ -1,19 +1,20 @@
-==================================
-Drawn cells: swap switch and bias
-==================================
+=====================================================
+Drawn cells: swap switch, bias arrays and VGA pair
+=====================================================
 
 1. Build
 ========
 
-``fq_swap`` and ``fq_bias`` are drawn in Magic from the kit's device
-generators by one script each. The scripts place every device with
+``fq_swap``, ``fq_bias`` and ``fq_vga_pair`` are drawn in Magic from the
+kit's device generators by one script each. The scripts place every device with
 ``magic::gencell`` at coordinates computed from the finger pitch, paint the
 wiring, flatten the generated devices into the cell, label the ports in the
 order of the schematic and write the cell into build/layout. Magic writes
 the rppd of the kit without EXTBlock, so the two resistors of ``fq_bias``
 come from the SG13_dev PCell in KLayout, written to a GDS of their own and
-read into Magic read-only. They stay subcells of ``fq_bias``. Nothing of the
-layout is committed but the scripts.
+read into Magic read-only. They stay subcells of ``fq_bias``. The VGA pair
+takes every npn13G2, rppd, rsil and cmim from the SG13_dev PCells in the
+same way (Section 4.1). Nothing of the layout is committed but the scripts.
 
 The commands below run from the project root and build both cells. The
 times are those of one run on the development machine.
@@ -39,12 +40,20 @@ times are those of one run on the development machine.
        layout/fq_bias.tcl``
      - fq_bias.mag, fq_bias_rshift.mag, fq_bias_rcasc.mag, fq_bias.gds
      - 30 s
+   * - ``magic -dnull -noconsole -rcfile
+       $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+       layout/fq_vga_pair.tcl``
+     - fq_vga_pair.mag, fq_vga_pair_half.mag, fq_vga_pair.gds, the device
+       cells fq_vga_*.mag and fq_vga_pair_devices.gds
+     - 9 s
 
 Each cell has a sign-off configuration of kind analog with its own limits:
 zero DRC errors in the kit's KLayout deck, an LVS match by Magic and Netgen,
 capacitance extraction, and one row on the block alone, simulated on the
 extracted netlist. ``signoff run signoff/fq_swap.toml`` and
-``signoff run signoff/fq_bias.toml`` both end SIGNOFF PASS. On two cores
+``signoff run signoff/fq_bias.toml`` both end SIGNOFF PASS.
+``signoff run signoff/fq_vga_pair.toml`` passes DRC, LVS and extraction and
+misses its row at ss_hot (Section 4.4). On two cores
 (``-j 2``) the swap configuration takes 26 s and 49 s of CPU, the bias
 configuration 128 s and 3.9 CPU-minutes, most of it the 16 operating points
 of the bias bench at each of four corners on some 1250 extracted
@@ -279,7 +288,153 @@ netlist of the patched copy the row ``array_weight_error`` reads 0.68 to
 ``signoff run signoff/fq_bias.toml`` reports the fault caught by that row.
 The fault adds about 130 s to the configuration on two cores.
 
-4. Failures met
+4. fq_vga_pair
+==============
+
+4.1 Build and floorplan
+-----------------------
+
+The cell holds two instances of one half cell, the Q half mirrored about a
+vertical axis, so every device, wire and port of the I path has its image
+in the Q path. The halves touch only at the VCC and GND bridges on the
+axis, where the two ports are labelled. The script lists the devices of a
+half by rows and the net of each pin. A helper, ``fq_vga_pair_devices.py``,
+called from the script, draws every npn13G2, rppd, rsil and cmim from the
+SG13_dev PCells into one GDS, which is read into Magic read-only. The PMOS
+come from Magic's generator with a guard ring each, so every well is tied
+to its own body net.
+
+Devices stand in rows. Each pin rises to a Metal3 track in the channel
+above or below its row (Metal2 from Metal1 pads, Metal4 from emitters,
+buses and capacitor plates). A net on tracks in more than one channel
+joins on a Metal4 trunk left of the rows. Every channel carries a
+substrate tie on its own GND track. The 205 um rsil reference stands
+along the left edge, outside the rows. The script checks the spacing of
+the wires that it draws before it writes the cell.
+
+The rows of a half are listed below from the bottom up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Row
+     - Devices
+   * - 1
+     - Common-base bypass (2 pF) and the 1 pF helper capacitor
+   * - 2
+     - Degeneration (four rppd), the eight input units (Nx = 2), the
+       reference diode and base helper with their collector resistors
+   * - 3
+     - The feedback capacitor and the 16 steering units, output and dump
+       in common centroid (o d d o, four times)
+   * - 4, 5
+     - The 32 core diodes, each over the steering unit that it mirrors,
+       and the two rsil emitter resistors
+   * - 6
+     - Both 5 pF base bypass capacitors with the base feedback resistor
+       between them
+   * - 7
+     - The B2 follower and its replica, the input reference mirror, and
+       their resistors
+   * - 8, 9
+     - The 34 bias units (pin diode, I0v sink, reference copy) in common
+       centroid on two rows that share the IBVI channel, and the B2
+       replica sink and base helper sink
+   * - 10, 11
+     - The emitter resistors of the bias units
+
+.. image:: ../plots/layout_fq_vga_pair.png
+   :width: 100%
+
+4.2 Matching
+------------
+
+The mirror makes the I and Q paths equal in every extracted capacitance,
+not only at the ports. The output and dump units alternate in a
+symmetric pattern, so both groups have their centroid at the middle of
+the row and see the same gradient. Each D1 unit stands directly over an
+output unit and each D2 unit over a dump unit, in both diode rows, so a
+core diode shares heat with the transistor that it mirrors. The two
+diode rows are joined unit by unit on Metal2 through the channel between
+them. In the bias block the pin diode, I0v sink and reference copy units
+(8, 16 and 8) are spread in the pattern r s p s s p s r over both rows,
+which puts the three centroids at the centre of the block.
+
+4.3 Checks and size
+-------------------
+
+The table gives the figures of the sign-off run.
+
+=====================================  ==============================
+Item                                   Result
+=====================================  ==============================
+Size                                   340.7 x 287.0 um, 0.095 mm2
+DRC, kit KLayout deck                  0 errors
+LVS                                    match (184 npn13G2, 34 rppd and rsil, 10 cmim, 144 PMOS fingers)
+Wiring capacitance, all nets           2.62 pF
+=====================================  ==============================
+
+The extracted wiring capacitance of each port and of the larger inner nets
+of the I half, summed over its coupling to every other net, is given
+below. Every I net and its Q image extract to the same value to the last
+digit that Magic writes.
+
+================================  =========
+Net                               C (fF)
+================================  =========
+INI, INQ                          5.27, 5.27
+OUTI, OUTQ                        15.52, 15.52
+CTRLI, CTRLQ                      114.67, 114.67
+IBVI, IBVQ                        44.27, 44.27
+steering emitter (ESTI)           41.1
+B2I, CBI, VBI                     265, 32.2, 95.5
+VCC, GND                          371, 1434
+================================  =========
+
+4.4 Block row
+-------------
+
+The vgalay_spread bench loads each VGA with its tuned load (fq_vga_lc),
+an S2D stage and a balun of its own, so neither path reaches the other
+through the load. It feeds IBVI and IBVQ with 100 uA and CTRLI and CTRLQ
+with the 16 control currents (I0 = 200 uA), each beside 10 Mohm, drives
+each input from 50 ohm in turn, and takes the insertion phase at
+14.5 GHz against the largest current of each path. The row
+``vga_phase_spread`` is the largest less the smallest of the 16 phases,
+the worse of I and Q. Its limit of 3 deg is the allotment of the forquad
+architecture, Section 3, Table 6. The layout figures come from
+``signoff run signoff/fq_vga_pair.toml``, the schematic figures from
+``signoff sim signoff/fq_vga_pair.toml vgalay_spread --corner C
+--samples 0 --schematic``.
+
+==================================  ========  ========  ========
+Figure                              tt        ss_hot    ff_cold
+==================================  ========  ========  ========
+phase_spread_deg, layout            2.56      3.34      2.58
+phase_spread_deg, schematic         0.25      0.73      0.53
+gain_max_i_db, layout               7.93      7.95      7.46
+gain_max_i_db, schematic            7.77      8.06      7.16
+iq_gain_diff_db, layout             1e-10     3e-11     1e-11
+==================================  ========  ========  ========
+
+The row is missed at ss_hot. The layout adds a capacitance of 1.39 fF
+from the output to the steering emitter. In an extraction of the same
+floorplan with 1.40 fF, removing that one capacitor took the spread at tt
+from 2.58 to 0.41 deg, because the output current fed back into the
+emitter node grows with the steering fraction. Of the 1.39 fF,
+1.14 fF is the metal inside the eight output units: a single npn13G2
+(Nx = 1) from the PCell, with nothing drawn beside it, extracts 0.143 fF
+from collector to emitter. With the coupling set to 1.16 fF (the units'
+own metal and the least wiring) the spread at ss_hot still reads 2.99 deg,
+so no wiring of this netlist meets the row with margin. These
+sensitivities come from hand-run decks of the extracted ss_hot and tt
+netlists with single capacitors edited, which are not kept in the tree.
+Whether the kit's VBIC model of npn13G2 already holds this coupling is
+not stated in its model file. The series feedback of the VGA, tuned on
+the schematic, would have to be tuned again with the coupling present.
+
+5. Failures met
 ===============
 
 The table lists each failure met while drawing, with its cause and fix.
@@ -324,6 +479,30 @@ The table lists each failure met while drawing, with its cause and fix.
      - One DC sweep of the eight codes for each CTRL level, which converges
        each code from the last without gmin stepping (57 s a corner with
        extraction).
+   * - fq_vga_pair DRC: Metal2 space (M2.b) at every source and drain
+       strip of the PMOS, 264 markers.
+     - With gate vias (viagate) and full source and drain vias, the
+       generator ends the strip Metal2 0.105 um from the gate bar when
+       l is 0.42 um or more.
+     - Source and drain vias cover 80 % of the finger (viasrc, viadrn 80),
+       and the buses over the fingers sit inside that span.
+   * - fq_vga_pair LVS: one end of the rsil reference open, and Metal3
+       under its minimum area at the substrate ties (M3.d).
+     - The ties were drawn after the tracks, so in channels where only a
+       tie used GND the track never reached the trunk.
+     - Ties are drawn before the trunks are laid out.
+   * - fq_vga_pair phase spread 5.44 deg at tt and 5.86 deg at ss_hot on
+       the layout, against 0.25 and 0.73 deg on the schematic.
+     - 2.8 fF from the output to the steering emitter. The steering row
+       stood upside down, with the emitter risers running down beside the
+       collector straps into the channel of the output.
+     - The emitters and bases share the channel below the steering row and
+       the collectors leave upwards (1.39 fF, 2.56 and 3.34 deg). An order
+       with the emitter track next to the steering row, tried first, gave
+       4.5 fF, because the emitter risers of the input units then ran past
+       the output risers. Moving the emitter via to the far end of the
+       emitter changed nothing (1.39 fF). The rest is the units' own metal
+       (Section 4.4).
    * - Against twice the IREF current the array error was 0.74 % FS at
        ss_cold and 0.4995 % FS at ss_hot.
      - A common scale of the input mirror and reference, present on the
@@ -331,7 +510,7 @@ The table lists each failure met while drawing, with its cause and fix.
      - Not a layout fault. The row takes full scale from IBVI, which the
        VGA's I0v follows, and the bias configuration runs ss_cold as well.
 
-5. Not done
+6. Not done
 ===========
 
 The following was not run or not drawn.
@@ -341,6 +520,8 @@ The following was not run or not drawn.
 * No mismatch samples are run in either configuration.
 * The code settling of bias_codes and the monitor path were not run on the
   extracted cells.
-* The drawn cells are not yet put back into the core. The macro
-  configuration still simulates their schematics.
-* The VGA pair is not drawn.
+* The drawn VGA pair is not yet put back into the core. The macro
+  configuration still simulates its schematic with estimated wire loads.
+* The VGA pair configuration runs no ss_cold corner and no mismatch
+  samples, and its row is missed at ss_hot (Section 4.4).
+* Metal widths of the VGA pair were not checked against current density.
