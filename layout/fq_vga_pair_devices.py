@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# fq_vga_pair_devices.py -- npn13G2, rppd and cmim cells from the kit's PCells
+# fq_vga_pair_devices.py -- VGA pair device cells from the kit's PCells
 # ----------------------------------------------------------------------------
 # Called by fq_vga_pair.tcl with -rd cells="NAME PCELL KEY=VALUE ...;..." and
 # -rd out=GDS. Every cell keeps the PCell's origin, except a resistor named
