@@ -53,14 +53,13 @@ capacitance extraction, and one row on the block alone, simulated on the
 extracted netlist. ``signoff run signoff/fq_swap.toml`` and
 ``signoff run signoff/fq_bias.toml`` both end SIGNOFF PASS.
 ``signoff run signoff/fq_vga_pair.toml`` passes DRC, LVS and extraction and
-misses its row at ss_hot (Section 4.4). It takes about 5 minutes and
-7 CPU-minutes on two cores, most of it the 16 operating points and 32 AC
-points of the VGA bench at each of three corners with the S2D stages and
-baluns as loads. On two cores
-(``-j 2``) the swap configuration takes 26 s and 49 s of CPU, the bias
-configuration 128 s and 3.9 CPU-minutes, most of it the 16 operating points
-of the bias bench at each of four corners on some 1250 extracted
-transistors.
+misses its row at ss_hot (Section 4.4). On two cores (``-j 2``) the swap
+configuration takes 26 s and 49 s of CPU, the bias configuration 128 s
+and 3.9 CPU-minutes, most of it the 16 operating points of the bias bench
+at each of four corners on some 1250 extracted transistors. The VGA pair
+configuration takes about 5 minutes and 7 CPU-minutes, most of it the 16
+operating points and 32 AC points of its bench at each of three corners
+with the S2D stages and baluns as loads.
 
 The plots in this note come from ``python3 layout/plot_layout.py CELL.gds
 PNG`` (with the klayout module) on the GDS that the scripts write, so they
