@@ -243,3 +243,13 @@ forquad design review, Section 4, with their cause and fix.
      - 1241 finger devices, each a PSP instance with its internal nodes.
      - The merged netlist above, which the macro configuration names as the
        extracted view of fq_bias and fq_swap (ps_monitor 83 s at tt).
+   * - The drawn VGA pair (an earlier netlist) gave a phase spread over the
+       16 currents of 2.56 deg at tt and 3.34 deg at ss_hot on its
+       extracted netlist, against 0.25 and 0.73 deg on the schematic
+       (``vgalay_spread`` in layout/fq_vga_pair.toml).
+     - About 1.4 fF from OUT to the steering emitter node, 1.14 fF of it the
+       metal inside the eight output units. Removing that one capacitor in
+       a hand-edited copy of the extracted netlist took tt back to 0.41 deg.
+     - Not fixed yet. The series feedback has to be tuned with that
+       coupling in place, and the cell drawn again for the present netlist;
+       until then the VGA pair stays on the schematic in the macro benches.

@@ -78,7 +78,9 @@ make ac
 make test
 ```
 
-The sign-off run, which CI makes on every landing, is `make signoff` (`signoff run signoff/forquad.toml`). It runs every bench at the corners tt, ss_cold, ss_hot and ff_cold, with eight fixed-seed mismatch samples at tt where the specification asks for them, and holds each figure to the specification. The project needs the `signoff` command for this, as installed on the development machines. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending, which CI prints.
+The sign-off run, which CI makes on every landing, is `signoff run` on each configuration in signoff/: fq_swap.toml and fq_bias.toml for the two drawn blocks (DRC, LVS, extraction and one row on the block alone), then forquad.toml for the macro. The macro configuration runs every bench at the corners tt, ss_cold, ss_hot and ff_cold, with eight fixed-seed mismatch samples at tt where the specification asks for them, simulates the swap switch and bias arrays from their extracted layouts, and holds each figure to the specification. The project needs the `signoff` command for this, as installed on the development machines. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending, which CI prints.
+
+`make layout` draws the swap switch and the bias arrays from their scripts under layout/ (Magic, and KLayout for the bias block's two resistors), extracts them with `signoff extract` and merges the parallel fingers of each extracted netlist (scripts/merge_parallel.py) into the netlists that the macro benches simulate. Three records are too long for CI and are make targets: `make crossings` (block benches at the crossings of the ranges, tables in doc/crossings_tables.rst), `make mismatch30` (ps_ac at tt over 30 samples with the project's own seeds) and `make p1db-iref` (ps_p1db at ff_cold with IREF 10 % low and high).
 
 Python packages come from PyPI (numpy, scipy, pytest, matplotlib); ngspice, Yosys, Icarus Verilog, OpenROAD-flow-scripts and the IHP SG13G2 kit under PDK_ROOT must be installed.
 
@@ -90,14 +92,15 @@ The tree holds the following.
 |---|---|
 | spice/ | one subcircuit per block, and fq_core and fq_top above them |
 | rtl/, tb/ | control logic in SystemVerilog and its self-checking bench |
-| scripts/ | synthesis script, netlist writer for the logic, plot script |
+| scripts/ | synthesis script, netlist writer for the logic, plot script, finger merge of extracted netlists, crossing tables |
+| layout/ | one drawing script per drawn block, layout plot script |
 | flow/ | OpenROAD flow settings and timing script for the logic |
 | benches/ | macro benches (ps_ac, ps_p1db, ps_stab, ps_monitor, ps_power) |
 | benches/blocks/ | block benches and their signoff configurations |
 | forquad/ | measurement code that turns ngspice output into figures |
 | tests/ | known-answer tests, test cases and planted faults |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review, design notes, block notes and plots |
+| signoff/ | sign-off configurations (macro and drawn blocks), locked limits and the pending list |
+| doc/ | design review, design notes, crossing runs, block and layout notes, plots |
 
 ## 5. Run time
 
