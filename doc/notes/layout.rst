@@ -52,7 +52,7 @@ zero DRC errors in the kit's KLayout deck, an LVS match by Magic and Netgen,
 capacitance extraction, and one row on the block alone, simulated on the
 extracted netlist. ``signoff run signoff/fq_swap.toml`` and
 ``signoff run signoff/fq_bias.toml`` both end SIGNOFF PASS.
-``signoff run signoff/fq_vga_pair.toml`` passes DRC, LVS and extraction and
+``signoff run layout/fq_vga_pair.toml`` passes DRC, LVS and extraction and
 misses its row at ss_hot (Section 4.4). On two cores (``-j 2``) the swap
 configuration takes 26 s and 49 s of CPU, the bias configuration 128 s
 and 3.9 CPU-minutes, most of it the 16 operating points of the bias bench
@@ -406,8 +406,8 @@ each input from 50 ohm in turn, and takes the insertion phase at
 ``vga_phase_spread`` is the largest less the smallest of the 16 phases,
 the worse of I and Q. Its limit of 3 deg is the allotment of the forquad
 architecture, Section 3, Table 6. The layout figures come from
-``signoff run signoff/fq_vga_pair.toml``, the schematic figures from
-``signoff sim signoff/fq_vga_pair.toml vgalay_spread --corner C
+``signoff run layout/fq_vga_pair.toml``, the schematic figures from
+``signoff sim layout/fq_vga_pair.toml vgalay_spread --corner C
 --samples 0 --schematic``.
 
 ==================================  ========  ========  ========
