@@ -52,8 +52,10 @@ zero DRC errors in the kit's KLayout deck, an LVS match by Magic and Netgen,
 capacitance extraction, and one row on the block alone, simulated on the
 extracted netlist. ``signoff run signoff/fq_swap.toml`` and
 ``signoff run signoff/fq_bias.toml`` both end SIGNOFF PASS.
-``signoff run layout/fq_vga_pair.toml`` passes DRC, LVS and extraction and
-misses its row at ss_hot (Section 4.4). On two cores (``-j 2``) the swap
+``signoff run layout/fq_vga_pair.toml`` passed DRC, LVS and extraction
+against the netlist it was drawn for, which is earlier than the present
+one (the unit counts have changed since), and missed its row at ss_hot
+(Section 4.4). On two cores (``-j 2``) the swap
 configuration takes 26 s and 49 s of CPU, the bias configuration 128 s
 and 3.9 CPU-minutes, most of it the 16 operating points of the bias bench
 at each of four corners on some 1250 extracted transistors. The VGA pair
