@@ -203,16 +203,16 @@ from the block configurations under benches/blocks.
      - serious
      - R6's entry above is corrected here: warn=1 covers the operating point
        that each deck solves in op, dc or tran, not the states of an ac or
-       sp sweep. @L1FIX@
-     - @L1COV@
+       sp sweep. The check of every state is not built yet: a DC sweep of the 64 states through the logic, which starts each point from the last, is the planned bench.
+     - Not covered yet; pending row ``op_limits``. Until then warn=1 covers the first operating point of ps_ac and ps_stab, every state of ps_monitor and ps_settle, the -30 to 0 dBm transient of ps_p1db and the 64-state transient of ps_power.
    * - L2
      - With VCC and IREF up and VDDL at 0 the level shifters have no
        pull-down, so every CODEB, SW, SWB, POL and POLB sat at 0 V: all
        sixteen array devices and both swap paths on, CTRLI at 2.46 V and the
        VGA input HBT near Vce 1.58 V.
      - serious
-     - @L2FIX@
-     - @L2COV@
+     - Not fixed yet. The planned fix is a weak pull-down in each level shifter, powered from VCC, that gives no code, swap straight, polarity low and monitor off while VDDL is absent.
+     - Not covered yet; pending row ``powerup_vddl``, with the bench that ramps VDDL after VCC and IREF at every corner.
    * - L3
      - fq_ind put omega L / 12 in series at DC too, so 25 ohm of the VGA
        input bias, 29 mV of the S2D tail and the 0.15 V OUTP drop came from
@@ -238,7 +238,7 @@ from the block configurations under benches/blocks.
        steady. Input current 1.96 mA (tt), 1.66 mA (ss_cold), 2.41 mA
        (ss_hot), 1.46 mA (ff_cold); Rin 49.9, 51.9, 51.9 and 48.2 ohm
        (``vga_ac``).
-     - Rows input_p1db and input_p1db_stretch at every corner; @L4IREF@
+     - Rows input_p1db and input_p1db_stretch at every corner; input P1dB -5.24 dBm (tt), -4.95 dBm (ss_cold), -6.49 dBm (ff_cold), -4.45 dBm (ss_hot) from ps_p1db. The stretch row still misses at ff_cold, where the output path now compresses first; it is listed in signoff/pending. The IREF tolerance record (``make p1db-iref``) was not run yet.
    * - L5
      - At 0 dBm and ff_cold the quads reached Vce 1.610 V, so the stepped
        sweep had been cut to -1 dBm; at ff, 85 C and 2.625 V the S2D pair
@@ -249,7 +249,8 @@ from the block configurations under benches/blocks.
        the S2D emitters splits its Vce between pair and quad; the 0 dBm
        step is back in ps_p1db.
      - ps_p1db with the 0 dBm step at every corner (warn=1 fails a limit
-       warning). A diagnostic copy that prints every quad and pair Vce per
+       warning): no limit warning at tt, ss_cold, ss_hot or ff_cold with
+       the final circuit. A diagnostic copy that prints every quad and pair Vce per
        step, run at ff_cold and at ff, 85 C, 2.625 V, gave the largest
        quad Vce 1.547 V and 1.449 V and the largest pair Vce 1.378 V and
        1.504 V at 0 dBm, with the 47 ohm feed of the first try.
@@ -261,8 +262,10 @@ from the block configurations under benches/blocks.
        current), and within 0.6 dB from 13.5 to 15.5 GHz at every corner
        (``vga_ac``).
      - Row mean_gain, and ps_ac's band_gain_spread_db at every corner.
-       Macro at ss_hot: mean gain -0.22 dB, band spread 1.88 dB; at
-       ff_cold 3.51 dB and 1.85 dB.
+       Macro at ss_hot (ps_ac): mean gain +0.46 dB and a band spread of
+       1.00 dB, against -2.43 dB and 3.7 dB before. A run with the VGA of
+       the first repair gave 1.85 dB of spread at ff_cold; ff_cold was not
+       rerun with the final VGA.
    * - L7
      - No series-feedback phase compensation; insertion phase moved 1.0 to
        1.6 deg over the 16 currents.
@@ -284,11 +287,11 @@ from the block configurations under benches/blocks.
      - Phase error with mismatch 2.57 deg worst of eight samples, 3.65 deg
        in another draw.
      - serious
-     - @L9FIX@
-     - @L9COV@
+     - The VGA pair was rebuilt from matched unit devices (pin diode, I0v sink, mirror references, input transistors, core diodes and steering pair), with the input current from a mirror (L4), which removes the 47 mV difference that turned a millivolt of mismatch into 1.5 % of input current.
+     - Row rms_phase_error_mismatch over CI's eight samples. The 30-sample record (``make mismatch30``) was not run yet; pending row ``mismatch_30``.
    * - L10
      - 222 CPU-minutes for CI, one operating point of fq_top 1582 Newton
        iterations through dynamic gmin stepping.
      - serious
-     - @L10FIX@
-     - @L10COV@
+     - Not fixed. The extracted bias arrays are simulated with their parallel fingers merged (1241 into 94 devices), which keeps an operating point near its schematic cost; the operating point itself still needs dynamic gmin stepping.
+     - Pending row ``ci_cost``, with the run times in the README, Section 5.

@@ -35,39 +35,40 @@ The macro ports are listed below.
 
 ## 2. Results
 
-Every figure below comes from one CI run on a clean clone of commit 4793016 (`signoff run signoff/forquad.toml`, 2026-12-20), simulated on the schematic with estimated wire loads. No cell is drawn yet, so no figure comes from an extracted layout, and the complex-gain model is not built. The worst corner is given for rows that run at every corner (tt, ss_cold, ss_hot, ff_cold), and the worst of eight fixed-seed mismatch samples at tt for the mismatch rows.
+The circuit was repaired after the review of the first circuit (the forquad design review, Section 4): the coils have a DC resistance of their own, every bias drop is an rppd, the VGA input current is mirrored, the VGA has its series-feedback phase compensation and a wider damped load, the quads have room for 0 dBm of overdrive, RFOUT has a bleed resistor, and the swap switch and bias arrays are drawn and simulated from their extracted layouts. The VGA pair is still simulated on the schematic with estimated wire loads. The complex-gain model is not built.
 
-| Row | Limit | Figure | Where | Source |
+The whole sign-off run was not completed on this circuit during its development: one operating point of the macro takes 10 to 20 s and the long benches solve 64 of them, so a full run takes more than an hour on eight cores (Section 5). The table therefore gives the figures of the development runs named under it, each on the circuit of this commit unless it says otherwise, and the sign-off run of this commit, which CI makes, gives every row at every corner.
+
+The table gives each row of the specification with the development run that gave its figure. The VGA and crossing figures are block runs; every other figure is from the macro.
+
+| Row | Limit | Figure | Where | Source and run |
 |---|---|---|---|---|
-| main_states_tt, states in order at 14.5 GHz | 64 | 64 | tt | schematic |
-| main_states | 64 | 64 | every corner | schematic |
-| rms_phase_error, 13.5 to 15.5 GHz | at most 5 deg | 0.76 deg | ff_cold | schematic |
-| rms_phase_error_mismatch | at most 5 deg | 2.57 deg | tt, sample 6 | schematic |
-| rms_phase_error_stretch | at most 3 deg | 0.76 deg | ff_cold | schematic |
-| max_phase_error (printed, no row) | | 1.31 deg | ff_cold | schematic |
-| rms_gain_error | at most 1.2 dB | 0.067 dB | ss_hot | schematic |
-| mean_gain at 14.5 GHz | at least -3 dB | -2.43 dB | ss_hot | schematic |
-| input_return_loss | at least 10 dB | 21.3 dB | ff_cold | schematic |
-| input_p1db, highest-gain state | at least -10 dBm | -6.56 dBm | ff_cold | schematic |
-| input_p1db_stretch | at least -6 dBm | -6.56 dBm, missed | ff_cold | schematic |
-| stability, mu from 0.1 to 50 GHz | at least 1 | 1.00005 | ff_cold | schematic |
-| monitor_error | at most 3 % | 0.26 % | ss_hot | schematic |
-| monitor_error_mismatch | at most 3 % | 0.68 % | tt, sample 1 | schematic |
-| supply_power, worst state | at most 40 mW | 32.9 mW | tt | schematic |
-| model_agreement | at most 0.5 deg | not built | | |
-| ctrl_bench, ctrl_reset | 0 | 0 failures, 0 unknown outputs | Icarus | RTL |
-| ctrl_setup_slack, ctrl_hold_slack | at least 0 | 57.99 ns, 0.168 ns | slow, fast Liberty | routed logic |
-| ctrl_route | 0 | 0 violations | | routed logic |
-| settle_ringing (project row) | at most -40 dB | -88.0 dB | ss_cold | schematic |
+| mean_gain at 14.5 GHz | at least -3 dB | +0.46 dB | ss_hot | schematic with swap and bias extracted, ps_ac ss_hot |
+| band spread of the mean gain (review target) | at most 2 dB | 1.00 dB | ss_hot | same run |
+| rms_phase_error, 13.5 to 15.5 GHz | at most 5 deg | 0.36 deg | ss_hot | same run |
+| rms_gain_error | at most 1.2 dB | 0.098 dB | ss_hot | same run |
+| input_return_loss | at least 10 dB | 23.1 dB | ss_hot | same run |
+| main_states | 64 | 64 | ss_hot | same run |
+| input_p1db, highest-gain state | at least -10 dBm | -6.49 dBm | ff_cold (tt -5.24, ss_cold -4.95, ss_hot -4.45) | ps_p1db at the four corners, no limit warning up to the 0 dBm step |
+| input_p1db_stretch | at least -6 dBm | -6.49 dBm, missed | ff_cold | same runs |
+| stability, mu from 0.1 to 50 GHz | at least 1 | 1.058 at 0.1 GHz | ff_cold | ps_stab ff_cold |
+| settle_ringing (project row) | at most -40 dB | -62.4 dB | ss_hot | ps_settle ss_hot |
+| monitor_error | at most 3 % | 0.12 % | tt | ps_monitor tt, with the VGA pair of the first repair (before its final unit counts) |
+| VGA gain at Imax, 14.5 GHz (block) | | 7.95 to 8.76 dB | four corners | vga_ac, schematic |
+| VGA phase spread over 16 currents (block) | aim 0.5 deg | 0.23 to 0.69 deg | tt to ss_hot | vga_ac, schematic |
+| VGA input resistance (block) | 47 to 53 ohm | 48.2 to 51.9 ohm | ff_cold, ss_cold | vga_ac, schematic |
+| VGA input current (block) | at least 1.3 mA | 1.46 mA | ff_cold | vga_ac, schematic |
+| array_weight_error (fq_bias row) | at most 0.5 % FS | 0.236 % FS | ff_cold | signoff run signoff/fq_bias.toml, extracted |
+| swap_loss (fq_swap row) | at most 0.1 % | 2.5e-4 % | ss_hot | signoff run signoff/fq_swap.toml, extracted |
 
-The least mu sits at 0.1 GHz, where the output DC block leaves RFOUT nearly open and mu is about 1 / abs(S22). The stretch P1dB misses at ff_cold only (-3.90 dBm at ss_cold, -2.74 dBm at ss_hot, -4.23 dBm at tt). The plots below are from the same run.
+The rows rms_phase_error_mismatch, monitor_error_mismatch and supply_power, the logic rows and the planted faults were not rerun on this circuit during its development; the sign-off run of this commit gives them. The macro runs were made with `signoff sim signoff/forquad.toml BENCH --corner C --samples 0 --out FOLDER` on this commit's circuit on 2026-12-21. The plots below are from the ps_ac run at ss_hot, the corner of least gain, and the layout plots from the drawing scripts.
 
-![64 states at tt](doc/plots/ps_ac_states_tt.png)
-![band figures at tt](doc/plots/ps_ac_band_tt.png)
 ![64 states at ss_hot](doc/plots/ps_ac_states_ss_hot.png)
 ![band figures at ss_hot](doc/plots/ps_ac_band_ss_hot.png)
+![swap switch layout](doc/plots/layout_fq_swap.png)
+![bias arrays layout](doc/plots/layout_fq_bias.png)
 
-Open items of the specification stand in signoff/pending, which CI prints: the model, the drawn and extracted cells, two of the four planted faults, the crossing runs, the test-mode transient through the logic, and the datasheet with the tester procedure. The forquad design review and the forquad design notes, both in doc/, give the findings against the plan with the runs that cover them, and each design failure met so far with its cause and fix.
+Open items of the specification stand in signoff/pending, which CI prints: the model, the drawn VGA pair and the extracted core, the second planted circuit fault, the macro crossing cases, the limit check of every state, the power-up state without VDDL, the 30-sample mismatch record, the CI cost, the test-mode transient through the logic, and the datasheet with the tester procedure. The forquad design review and the forquad design notes, both in doc/, give the findings against the plan and the first circuit with the runs that cover them, and each design failure met so far with its cause and fix. The crossing runs are in doc/crossings.rst.
 
 ## 3. Use
 
@@ -104,17 +105,15 @@ The tree holds the following.
 
 ## 5. Run time
 
-The CI run of commit 4793016 on a clean clone (8 cores, empty HOME) took 2442 s from start to end, 40.7 minutes of wall time and 222 minutes of CPU time (user). It runs over the 30 minutes that CI aims at, because an operating point of the whole macro with its logic takes about 10 s (roughly 1500 Newton iterations over 1200 PSP devices) and ps_ac needs one for each of its 64 states. The sign-off spec check took 1876 s and the two planted faults 560 s. The table gives the time of each run of each bench in that CI run. Every run is one ngspice thread, eight at once, so a run's time is close to its CPU time.
+The last whole CI run on a clean clone, of commit 4793016 before the repairs, took 2442 s on 8 cores and 222 CPU-minutes. The repairs made each operating point of the macro slower: the VGA pair now holds its devices as matched units (232 instances against 50), and the extracted bias arrays and swap switch add their wiring capacitance. The development runs of this circuit, each one ngspice thread on a machine that was running eight to twelve simulations at once, took the times below, so a whole sign-off run needs roughly 400 to 500 CPU-minutes, about an hour on 8 cores and far more than the 30 minutes that CI aims at. The cause is the operating point itself, which still needs dynamic gmin stepping (about 1500 Newton iterations); it stays open in signoff/pending (ci_cost). The long benches are given 90 minutes a run in signoff/forquad.toml, because a loaded machine took ps_p1db past the 30 minutes that a run gets by default.
 
-| Bench | Runs | Time of one run | What one run does |
+| Bench | Runs in CI | Time of one run here | What one run does |
 |---|---|---|---|
-| ps_ac | 4 corners + 8 mismatch samples | 562 to 761 s | 64 operating points through the logic, 9 frequencies each |
-| ps_stab | 4 corners | 220 to 466 s | 64 operating points at the level-shifter inputs, S-parameters at 250 frequencies |
-| ps_p1db | 4 corners | 298 to 442 s | 64-state search at 14.5 GHz, then a 15 ns stepped transient |
-| ps_settle | 4 corners | 309 to 403 s | 16 states, a 3 ns transient after a kick at RFIN |
-| ps_monitor | 4 corners + 8 mismatch samples | 48 to 70 s | 16 operating points in test mode |
-| ps_power | tt | 591 s | 12.8 us transient through the 64 states with the logic |
-| ctrl_flow | once | 169 s | OpenROAD flow of fq_ctrl and timing at both corners |
-| ctrl_sim | once | under 1 s | Icarus bench of fq_ctrl |
-| fault qgen_iq_swapped | tt | part of the 560 s | ps_ac at tt on the patched copy |
-| fault ctrl_swap_bit | once | part of the 560 s | ctrl_sim on the patched copy |
+| ps_ac | 4 corners + 8 mismatch samples | 24 to 30 min | 64 operating points through the logic, 9 frequencies each |
+| ps_stab | 4 corners | 20 min (ff_cold) | 64 operating points at the level-shifter inputs, S-parameters at 250 frequencies |
+| ps_p1db | 4 corners | 25 to 35 min | 64-state search at 14.5 GHz, then a 16.5 ns stepped transient |
+| ps_settle | 4 corners | 21 min (ss_hot) | 16 states, a 3 ns transient after a kick at RFIN |
+| ps_monitor | 4 corners + 8 mismatch samples | 1.5 to 2.5 min | 16 operating points in test mode |
+| ps_power | tt | not rerun | 12.8 us transient through the 64 states with the logic |
+| fq_bias configuration | once | 4.3 to 5.7 min on 2 cores | DRC, LVS, extraction, the weight bench at four corners and the planted width fault |
+| fq_swap configuration | once | 40 s on 2 cores | DRC, LVS, extraction and the loss bench at three corners |
