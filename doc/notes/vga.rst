@@ -5,153 +5,248 @@ VGA pair and loads
 1. Design
 =========
 
-Each path of ``fq_vga_pair`` is a common-base npn13G2 input (Nx = 8) whose
-emitter reaches INx through a 28 ohm rppd. Its collector feeds the joined
-emitters of an output and a dump transistor (Nx = 10 each). The output
+Each path of ``fq_vga_pair`` is a common-base input stage whose collector
+feeds the joined emitters of an output and a dump transistor. The output
 collector drives the tuned load in ``fq_vga_lc`` and the dump collector goes
-to VCC.
+to VCC through a bypassed 84 ohm rppd. The split between the two follows the
+control current Ictrl through a translinear control core, so the gain is
+alpha Rp / Rin with alpha = Ictrl / I0v.
 
-The control core holds D1 and D2 (Nx = 1, one tenth of the pair), each with
-a 16 ohm emitter rppd, joined at a node sunk by I0v = 210 uA. I0v is an
-emitter-degenerated copy (2.1 x) of the 100 uA that fq_bias sources into
-IBVx, where the pin sits on a diode at 0.90 to 1.02 V. CTRLx feeds D1 and
-the output base B1. The dump base B2 is held 0.55 V below VCC by a PMOS
-source follower (384/0.5 um, weak inversion) from a 1.8 kohm rppd that
-carries 300 uA. Its gate comes from a 1:6 PMOS replica under a 10.5 kohm
-rppd at 50 uA. There is no feedback loop in the B2 reference, so no
-loop-gain bench applies. B1 and B2 are bypassed to ground by equal 5 pF
-cap_cmim, 240 times the Cje of the pair.
+1.1 Input stage
+---------------
 
-The input current is set by a Vbe multiplier (k = 1.78) in series with a
-2.5 kohm rppd at 100 uA, buffered by an emitter follower onto the input base
-(2 pF bypass). This gives Ic * (Re + Rchoke) = I Ra - 0.22 Vbe, which rises
-with temperature and with the rppd corner. The input resistance then stays
-within 49.0 to 50.7 ohm at the four corners, and the price is an input
-current that moves from 0.93 mA (ff_cold) to 1.9 mA (ss_hot).
+The input transistor (eight npn13G2 units of Nx = 2) reaches INx through Re,
+a 4 x 4 network of short rppd (34.2 ohm), and its emitter current returns
+through the 3.29 nH choke and a bypassed 100 ohm rppd in ``fq_vga_lc``. Its
+base is held by a mirror of leverage one: 100 uA flows through a reference
+unit (Xqr, Nx = 1) with a 2.83 kohm rsil in its emitter, a base helper (Xqf)
+drives both bases, and the input runs 19.5 times the reference current with
+Re, choke and foot as its degeneration. The reference current is a PMOS copy
+(80/2 um, 1:1) of an NPN copy of the 100 uA at IBVx.
 
-The 16 ohm rppd in each core diode makes the DC split steeper than
-Ictrl / I0v. This cancels, to first order, the compression of the RF split
-by the emitter resistance of the output and dump transistors, which alone
-gave a gain-ratio error of 2.6 % of full scale at tt.
+The mirror ratio is rsil over rppd, so the input current rises with
+temperature (rsil has +3100 ppm/K) and with the resistor corner (rsil moves
+14 % against 10 % for rppd). This holds re nearly steady while Re follows
+the rppd corner, and a third of Re is contact resistance, which does not
+follow the sheet corner. A millivolt of offset between the reference and the
+input moves the current by 0.35 % (0.26 V of degeneration at tt). The input
+current is 1.46 mA at ff_cold and 2.41 mA at ss_hot, and Re + re stays
+within 48.2 to 51.9 ohm. The choke carries 2.5 % of the DC drop, so no bias
+rests on coil resistance.
 
-``fq_vga_lc`` holds the 3.29 nH emitter chokes (25 ohm loss, INx at 0.02 to
-0.05 V) and, for each output, 0.42 nH in parallel with 250 fF and a 200 ohm
-rppd, which gives Rp of about 140 ohm with the coil loss and a loaded Q of
-about 3.7. The load is fed from VCC through 134 ohm (0.2 V at full scale) with
-a 3 pF bypass.
+The base helper closes a loop through the reference collector. A 1 pF
+capacitor on that node makes it the dominant pole, and a 3.1 kohm rppd in
+the reference collector keeps two Vbe (1.70 V at -40 C) off its Vce.
+
+1.2 Control core and steering pair
+----------------------------------
+
+The control core holds D1 and D2, 16 units each, with a 78 ohm rsil in each
+emitter, joined at a node sunk by I0v = 210 uA. CTRLx feeds D1 and the
+output base B1. The dump base B2 is held 0.52 to 0.64 V below VCC by a PMOS
+source follower (384/0.5 um, weak inversion) from a 1.8 kohm rppd carrying
+300 uA, with its gate from a 1:6 PMOS replica under an 11.6 kohm rppd at
+50 uA. I0v is an emitter-degenerated copy (eight units, 0.4 V) of the pin
+current, which enters a diode of four units over a 4 kohm rppd.
+
+The output and dump transistors are eight units each. The kit draws an
+area mismatch of 10 % for every HBT instance whatever its size, so every
+matched device is built of separate Nx = 1 units, and the mismatch of a
+group falls with the square root of its unit count.
+
+The emitter rsil of the core diodes makes the DC split steeper than
+Ictrl / I0v, which cancels the compression of the RF split by the emitter
+resistance of the pair. It tracks the input current over the corners but
+not the HBT emitter-resistance corner, which leaves the ratio error of
+Section 4.
+
+1.3 Series feedback
+-------------------
+
+The base is the common terminal of the output transistor, so its series
+feedback sits in the base. The B1 bypass (7.35 pF) returns to ground
+through Xrg (5 ohm), and Xcc (61 fF) couples the common emitter into B1.
+The emitter swing across Xrg turns the RF split alpha into
+alpha (1 - k) / (1 - alpha k) with k nearly imaginary (omega Xcc Xrg, about
+0.3 ps), which adds a phase lag proportional to 1 - alpha and almost no
+gain error. It cancels the lead of the small codes, which comes mainly from
+the Miller current of the output transistor through its base resistance.
+Resistors in the pair emitters were tried first and made the spread worse
+(Section 8).
+
+1.4 Load
+--------
+
+Each output load is 1.45 nH in parallel with 13.5 fF and a 178 ohm rppd,
+fed from VCC through 134 ohm (0.26 V at full scale) with a 3 pF bypass. Most
+of the 83 fF that tunes the coil is device, S2D and wire capacitance, so the
+loaded Q is about 1.2 and Rp is about 160 ohm with the coil loss. The gain
+rises by 0.2 to 0.6 dB across the band at the largest code, which offsets
+the fall of the quadrature generator, S2D and balun at the slow corners.
 
 2. Ports and levels
 ===================
 
-The ports of ``fq_vga_pair`` are INI INQ OUTI OUTQ CTRLI CTRLQ IBVI IBVQ VCC
-GND, and those of ``fq_vga_lc`` are INI INQ OUTI OUTQ VCC GND. The table
-gives the DC levels of the I path at the largest code (Ictrl = 199.8 uA),
-from the vga_ac runs. The Q path is identical.
+The ports are unchanged: ``fq_vga_pair`` has INI INQ OUTI OUTQ CTRLI CTRLQ
+IBVI IBVQ VCC GND and ``fq_vga_lc`` has INI INQ OUTI OUTQ VCC GND. IBVx takes
+100 uA from fq_bias and CTRLx takes I0 cos and I0 sin (I0 = 200 uA) from the
+swap switch. The table gives the DC levels of the I path at the largest
+code (Ictrl = 199.8 uA) from the vga_ac runs of Section 4. The Q path is
+identical.
 
 =====================================  =======  =======  =======  =======
-Node                                   tt       ss_cold  ss_hot   ff_cold
+Node (V)                               tt       ss_cold  ss_hot   ff_cold
 =====================================  =======  =======  =======  =======
-INx (choke)                            0.037    0.035    0.048    0.023
-Input base                             0.886    0.953    0.879    0.898
-IBVx pin                               0.938    1.021    0.903    0.981
-Emitters of the output pair            1.198    0.955    1.058    1.325
-Core emitter node                      1.183    0.941    1.050    1.302
-B2                                     1.914    1.755    1.726    2.105
-B1 (CTRLx)                             1.997    1.823    1.820    2.169
-VCC - B1, least over the 16 currents   0.503    0.552    0.555    0.456
-OUTx                                   2.307    2.173    2.108    2.513
-Output Vce, largest over the currents  1.436    1.536    1.466    1.412
+INx (choke foot drop)                  0.202    0.185    0.263    0.144
+Input base                             1.065    1.107    1.107    1.036
+IBVx pin                               1.148    1.262    1.133    1.174
+Emitters of the steering pair          1.195    0.932    1.060    1.311
+Core emitter node                      1.263    0.981    1.151    1.357
+B2                                     1.923    1.739    1.742    2.103
+B1 (CTRLx)                             2.011    1.809    1.842    2.171
+VCC - B1, least over the 16 currents   0.489    0.566    0.534    0.454
+OUTx                                   2.247    2.142    2.040    2.451
+Output Vce, largest over the currents  1.443    1.560    1.470    1.427
+Dump Vce, largest over the currents    1.325    1.455    1.324    1.336
+Input Vce, largest over the currents   0.926    0.686    0.710    1.120
 =====================================  =======  =======  =======  =======
 
-All levels are in volts. B2 falls by about 56 mV from the largest to the
-smallest code, because D2 then draws 200 uA more from the follower.
+B2 falls by 51 to 68 mV from the largest to the smallest code, because D2
+then draws 200 uA more from the follower.
 
 3. Currents
 ===========
 
 The table gives the currents per corner. The supply current is that of both
-cells and both paths from VCC, without the 100 uA bias inputs and the control
+paths of both cells from VCC, without the 100 uA bias inputs and the control
 currents, which come from fq_bias.
 
 =========================  =======  =======  =======  =======
 Current                    tt       ss_cold  ss_hot   ff_cold
 =========================  =======  =======  =======  =======
-Input collector (mA)       1.475    1.419    1.905    0.930
-I0v (uA)                   209.9    209.9    207.7    211.2
-Supply, both paths (mA)    4.18     4.04     5.04     3.08
+Input collector (mA)       1.956    1.659    2.414    1.459
+I0v (uA)                   209.7    209.9    207.7    210.8
+Supply, both paths (mA)    5.19     4.60     6.09     4.20
 =========================  =======  =======  =======  =======
 
-Each path takes about 0.6 mA for its control core and references (300 uA
-for the B2 reference including D2, 200 uA for the mirrors and replica, 60 uA
-for the base follower).
+Against the first cut (4.18 mA at tt) the pair draws 1.0 mA more at tt, of
+which 0.96 mA is the larger input current.
 
 4. Block figures
 ================
 
-The figures of this section were made with the first load shunt of 162 ohm
-(Rp 120 ohm). With the 200 ohm shunt now in the cell, the vga_ac run at
-ss_hot gives 6.25 dB at the largest code and a phase spread of 1.64 deg at
-14.5 GHz. The block bench was not rerun at the other corners.
-
 The testbench ``benches/blocks/vga_ac.sp`` drives INI and INQ from 50 ohm
-ports (AC-coupled, so the ports do not shunt the chokes) and feeds IBVx with
-100 uA and CTRLx with the 16 currents I0 cos(theta_k) and I0 sin(theta_k),
-I0 = 200 uA, from bench current sources. Each output is loaded by a
-stand-in for the S2D input: 1 pF cap_cmim into the driven base of an Nx = 4
-pair with 41 ohm rppd emitters and a 1 nH choked tail, the other base
-AC-grounded, biased by a replica to 1.75 to 1.96 mA a side, collectors held
-at 1.1 V. The figures below come from::
+ports, AC-coupled so that the ports do not shunt the chokes, and feeds IBVx
+with 100 uA and CTRLx with the 16 currents I0 cos(theta_k) and
+I0 sin(theta_k) from bench current sources. Each output drives its own
+``fq_s2d`` stage, both into ``fq_balun`` with 50 ohm at RFOUT, with the
+wire loads of the core. Each path is driven alone, so that the other path's
+output does not reach it through the S2D stages and the balun. The figures
+below come from the schematic, with::
 
-    signoff sim -j 2 benches/blocks/vga.toml vga_ac --corner tt,ss_cold,ss_hot,ff_cold
+    signoff sim benches/blocks/vga.toml vga_ac --corner tt,ss_cold,ss_hot,ff_cold --samples 0
 
-The gain is v(OUTx) / v(INx) at the largest current. The ratio error is the
-largest of abs(g(I) / g(Imax) - I / Imax) over the 16 currents at 14.5 GHz,
-in percent of full scale. The phase spread is the range of the insertion
-phase over the 16 currents. I and Q give equal figures.
+The gain is v(OUTx) / v(INx) at the largest current (Ictrl = 199.8 uA,
+alpha = 0.95). The ratio error is the largest of
+abs(g(I) / g(Imax) - I / Imax) over the 16 currents at 14.5 GHz, in percent
+of full scale. The phase spread is the range of the insertion phase over the
+16 currents. The octant RMS phase is the RMS phase error of the 16 states of
+the first two octants, formed as g_I + j g_Q with ideal quadrature inputs,
+after the common offset is removed; it is the part of the macro's RMS phase
+error that the VGAs carry. I and Q give equal figures.
 
 ===================================  =======  =======  =======  =======
 Figure                               tt       ss_cold  ss_hot   ff_cold
 ===================================  =======  =======  =======  =======
-Rin at INx, 13.5 GHz (ohm)           48.95    48.66    50.32    50.11
-Rin at INx, 14.5 GHz (ohm)           49.25    48.96    50.65    50.42
-Rin at INx, 15.5 GHz (ohm)           49.50    49.21    50.92    50.69
-Rin range over the 16 currents       0.04     0.02     0.03     0.05
-S11, 13.5 GHz (dB)                   -21.6    -21.3    -21.0    -21.6
-S11, 14.5 GHz (dB)                   -22.2    -21.9    -21.6    -22.3
-S11, 15.5 GHz (dB)                   -22.9    -22.5    -22.2    -22.9
-Gain at Imax, 13.5 GHz (dB)          4.80     5.91     5.29     3.39
-Gain at Imax, 14.5 GHz (dB)          5.79     6.06     5.35     4.88
-Gain at Imax, 15.5 GHz (dB)          5.49     4.88     4.15     5.49
-Ratio error, 14.5 GHz (% FS)         0.37     0.59     1.04     1.92
-Phase spread, 13.5 GHz (deg)         0.96     0.93     1.45     0.60
-Phase spread, 14.5 GHz (deg)         1.12     1.02     1.57     0.69
-Phase spread, 15.5 GHz (deg)         1.16     1.04     1.50     0.76
+Rin at INx, 13.5 GHz (ohm)           49.81    51.77    51.74    48.10
+Rin at INx, 14.5 GHz (ohm)           49.95    51.92    51.89    48.23
+Rin at INx, 15.5 GHz (ohm)           50.03    52.02    51.98    48.31
+Rin range over the 16 currents       0.03     0.03     0.04     0.03
+S11, 14.5 GHz (dB)                   -32.2    -30.1    -30.5    -30.0
+Gain at Imax, 13.5 GHz (dB)          8.06     8.48     8.32     7.57
+Gain at Imax, 14.5 GHz (dB)          8.40     8.76     8.57     7.95
+Gain at Imax, 15.5 GHz (dB)          8.54     8.79     8.54     8.17
+Ratio error, 14.5 GHz (% FS)         1.12     1.83     1.77     1.66
+Phase spread, 13.5 GHz (deg)         0.37     0.67     0.37     0.63
+Phase spread, 14.5 GHz (deg)         0.23     0.59     0.69     0.59
+Phase spread, 15.5 GHz (deg)         0.25     0.59     0.98     0.54
+Octant RMS phase, 14.5 GHz (deg)     0.33     0.14     0.09     0.67
+Octant RMS gain, 14.5 GHz (dB)       0.046    0.080    0.078    0.018
 ===================================  =======  =======  =======  =======
 
 No run.log of these runs holds a kit operating-limit warning. Self-heating
 is on in every device, so the ratio error includes it.
 
-5. Open items
-=============
+The table below gives the same figures before the series feedback. The
+first row is the first cut (the cells of the first circuit, with the
+present ``fq_ind``), run in a copy of this bench outside the tree, where the
+input current had moved to 1.34 to 2.68 mA and Rin to 44.7 to 46.9 ohm. The
+second row is the present cells with Xrg and Xcc removed and Xcb1 returned
+to ground.
 
-The first cut misses or leaves open the following.
+========================================  =======  =======  =======  =======
+Phase spread at 14.5 GHz (deg)            tt       ss_cold  ss_hot   ff_cold
+========================================  =======  =======  =======  =======
+First cut                                 1.36     1.08     1.74     0.84
+Present cells without the series feedback 1.29     1.08     1.95     0.77
+Present cells                             0.23     0.59     0.69     0.59
+========================================  =======  =======  =======  =======
 
-- The input current is not a constant 2.0 mA. It falls to 0.93 mA at
-  ff_cold, where -10 dBm at the input swings about 0.9 mA peak, so the input
-  P1dB may be short at that corner. No large-signal run was made.
-- The gain at the largest code is 4.9 to 6.1 dB at 14.5 GHz against about
-  7.2 dB in the budget (alpha Rp / Rin), and the load tilts by 2.1 dB
-  across the band at ff_cold.
-- The series-feedback phase network is only the pair of equal base bypasses.
-  The spread is under 1.6 deg at every corner without a separate network.
-- The ratio error at ff_cold (1.92 % FS) is close to the 2 % allotment,
-  because the core-diode compensation is sized for the tt input current.
-- VCC - B1 is 0.456 V at ff_cold, 36 mV above the 0.42 V that the arrays
-  need.
-- Output Vce was checked at DC only. The swing at the largest code (about
-  0.15 V) leaves 1.34 V, but no transient confirms it.
-- Mismatch samples, the crossing cases and a settling transient were not
-  run.
+Without the series feedback the ratio error is 0.51, 1.15, 1.00 and 1.25 %
+and the octant RMS phase 0.20, 0.47, 0.41 and 0.51 deg at the four corners.
+The feedback thus costs about 0.6 % of ratio error at every corner, because
+Xrg also sits in the path of the output transistor's base current.
 
-The design failures met while building these blocks, with cause and fix, are
-in the forquad design notes, Section 2.
+5. Overdrive
+============
+
+``benches/blocks/vga_swing.sp`` drives RFIN with 0 dBm available from 50 ohm
+at 14.5 GHz, ramped up over 0.3 ns, through ``fq_qgen`` into the pair, with
+the I path at the largest current and the Q path at the smallest (the
+largest-gain state). The loads are as in vga_ac. The peaks are taken over
+the last 1 ns of a 2 ns run, from the schematic, with::
+
+    signoff sim benches/blocks/vga.toml vga_swing --corner tt,ss_cold,ss_hot,ff_cold --samples 0
+
+=====================================  =======  =======  =======  =======
+Figure (V)                             tt       ss_cold  ss_hot   ff_cold
+=====================================  =======  =======  =======  =======
+Output Vce peak, I path                1.291    1.444    1.243    1.339
+Dump Vce peak, I path                  1.335    1.470    1.342    1.342
+Input Vce peak, I path                 0.968    0.727    0.743    1.165
+Input Vce least, I path                0.868    0.617    0.683    0.998
+Output Vce peak, Q path                1.460    1.573    1.489    1.442
+Dump Vce peak, Q path                  1.324    1.448    1.310    1.340
+Input Vce peak, Q path                 0.821    0.602    0.578    1.044
+OUTI peak to peak                      0.677    0.657    0.708    0.610
+INI peak to peak                       0.321    0.319    0.301    0.356
+S2D quad Vce peak, I path              1.594    1.611    1.487    1.671
+=====================================  =======  =======  =======  =======
+
+Every VGA device stays below the kit's 1.6 V. The S2D quads did not in
+these runs, which used the S2D quad levels of the first circuit: they passed
+1.6 V at ss_cold and ff_cold. With the present quad bases (0.38 V below VCC)
+and balun feed (0.39 V), ps_p1db on the macro reaches the 0 dBm step with no
+limit warning at the four corners (forquad design review, Section 4, L5). The input stage now holds 1.46 mA at ff_cold instead
+of 0.93 mA, so it no longer clips early and passes more swing to the S2D
+stage (Section 8).
+
+6. Input-bias loop
+==================
+
+``benches/blocks/vga_loop.sp`` steps IBVI from 100 to 105 uA with a 100 ps
+edge and reads the input base node. The overshoot is the peak excursion past
+the final value in percent of the step, from the schematic, with::
+
+    signoff sim benches/blocks/vga.toml vga_loop --corner tt,ss_cold,ss_hot,ff_cold --samples 0
+
+=====================================  =======  =======  =======  =======
+Figure                                 tt       ss_cold  ss_hot   ff_cold
+=====================================  =======  =======  =======  =======
+Base step (mV)                         15.1     13.3     19.7     10.5
+Overshoot (%)                          0.02     0.01     0.03     0.00
+98 % rise time (ns)                    13.6     13.2     19.9     9.7
+=====================================  =======  =======  =======  =======
+
+The loop settles without ringing at every corner. The input bias does not
+move with the code, so its settling does not enter the 200 ns dwell.
