@@ -71,8 +71,7 @@ alpha (1 - k) / (1 - alpha k) with k nearly imaginary (omega Xcc Xrg, about
 0.3 ps), which adds a phase lag proportional to 1 - alpha and almost no
 gain error. It cancels the lead of the small codes, which comes mainly from
 the Miller current of the output transistor through its base resistance.
-Resistors in the pair emitters were tried first and made the spread worse
-(Section 8).
+Resistors in the pair emitters were tried first and made the spread worse.
 
 1.4 Load
 --------
@@ -229,7 +228,7 @@ these runs, which used the S2D quad levels of the first circuit: they passed
 and balun feed (0.39 V), ps_p1db on the macro reaches the 0 dBm step with no
 limit warning at the four corners (forquad design review, Section 4, L5). The input stage now holds 1.46 mA at ff_cold instead
 of 0.93 mA, so it no longer clips early and passes more swing to the S2D
-stage (Section 8).
+stage.
 
 6. Input-bias loop
 ==================
