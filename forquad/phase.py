@@ -70,6 +70,14 @@ def mean_gain(gains):
     return gains_db(gains).mean(axis=0)
 
 
+def band_gain_spread(gains):
+    """Largest minus smallest mean gain over the frequencies given, dB."""
+    mean = mean_gain(gains)
+    if mean.size < 2:
+        raise MeasurementError("a gain spread needs at least two frequencies")
+    return float(mean.max() - mean.min())
+
+
 def states_ok(gains):
     """States in order at one frequency.
 

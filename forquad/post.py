@@ -70,6 +70,7 @@ def ps_ac(folder):
         "rms_gain_error_db": phase.worst(rms_gain)[0],
         "mean_gain_db": float(phase.mean_gain(s21[:, centre])[0]),
         "input_return_loss_db": phase.worst(return_loss.min(axis=0), larger_is_worse=False)[0],
+        "band_gain_spread_db": phase.band_gain_spread(s21[:, band]),
     }
 
     # per-state record for the datasheet plots
@@ -97,11 +98,12 @@ def ps_stab(folder):
     frequency, tables = _state_tables(folder, "stab_state", ("s11", "s21", "s12", "s22"))
     if frequency[0] > 0.1e9 + FREQUENCY_TOLERANCE_HZ or frequency[-1] < 50e9 - FREQUENCY_TOLERANCE_HZ:
         raise MeasurementError("stability sweep must cover 0.1 to 50 GHz")
-    worst = np.inf
+    worst, where = np.inf, None
     for table in tables:
-        mu = twoport.mu_factor(table["s11"], table["s12"], table["s21"], table["s22"])
-        worst = min(worst, float(mu.min()))
-    return {"mu_min": worst}
+        least, at = twoport.least_mu(frequency, table["s11"], table["s12"], table["s21"], table["s22"])
+        if least < worst:
+            worst, where = least, at
+    return {"mu_min": worst, "mu_min_ghz": where / 1e9}
 
 
 def ps_p1db(folder):

@@ -24,6 +24,23 @@ def test_mu_port_order_matters():
     assert twoport.mu_factor(0.2, 0.3, 2.0, 0.6) != pytest.approx(twoport.mu_factor(0.6, 0.3, 2.0, 0.2))
 
 
+def test_least_mu_and_its_frequency_in_both_orders():
+    # unilateral, so mu = 1 / |S22|: 2, 1.25 and 1.667 at 1, 5 and 20 GHz
+    frequency = np.array([1e9, 5e9, 20e9])
+    s22 = np.array([0.5, 0.8, 0.6])
+    zero = np.zeros(3)
+    least, where = twoport.least_mu(frequency, zero + 0.3, zero, zero + 2.0, s22)
+    assert least == pytest.approx(1.25)
+    assert where == pytest.approx(5e9)
+    least, where = twoport.least_mu(frequency[::-1], zero + 0.3, zero, zero + 2.0, s22[::-1])
+    assert (least, where) == (pytest.approx(1.25), pytest.approx(5e9))
+
+
+def test_least_mu_needs_matching_columns():
+    with pytest.raises(MeasurementError):
+        twoport.least_mu(np.array([1e9, 2e9]), 0.1, 0.0, 2.0, np.array([0.5, 0.5, 0.5]))
+
+
 def _stepped(levels_dbm, drop_db, frequency=14.5e9, gain_db=0.0, cycles=24):
     period = 1 / frequency
     points = 64

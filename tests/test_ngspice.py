@@ -46,16 +46,17 @@ def test_values_need_every_name():
         read_values(os.path.join(CASES, "values_power.txt"), ["power_state_01"])
 
 
-def _ac_folder(tmp_path, drop=None, truncate=None):
+def _ac_folder(tmp_path, drop=None, truncate=None, tilt_db=0.0):
     frequency = np.linspace(13.5e9, 15.5e9, 9)
     for state in range(64):
         if state == drop:
             continue
-        gain = 0.9 * np.exp(1j * np.radians(state * 5.625 + 10))
         rows = [" frequency s21 s21 s11 s11"]
         for index, value in enumerate(frequency):
             if state == truncate and index > 4:
                 break
+            level = 10 ** (tilt_db * (value - 13.5e9) / 2e9 / 20)
+            gain = 0.9 * level * np.exp(1j * np.radians(state * 5.625 + 10))
             rows.append(" %.8e %.8e %.8e %.8e %.8e" % (value, gain.real, gain.imag, 0.1, 0.0))
         (tmp_path / ("ac_state_%02d.txt" % state)).write_text("\n".join(rows) + "\n")
     shutil.copy(os.path.join(CASES, "log_clean.txt"), tmp_path / "run.log")
@@ -68,6 +69,15 @@ def test_ps_ac_known_answer(tmp_path):
     assert figures["rms_phase_error_deg"] == pytest.approx(0, abs=1e-6)
     assert figures["mean_gain_db"] == pytest.approx(20 * np.log10(0.9), abs=1e-6)
     assert figures["input_return_loss_db"] == pytest.approx(20.0, abs=1e-6)
+    assert figures["band_gain_spread_db"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("tilt", [-1.5, 2.0])
+def test_ps_ac_band_gain_spread_of_a_tilt(tmp_path, tilt):
+    figures = post.run("ps_ac", _ac_folder(tmp_path, tilt_db=tilt))
+    assert figures["band_gain_spread_db"] == pytest.approx(abs(tilt), abs=1e-6)
+    # the mean gain row stays at 14.5 GHz, halfway up the tilt
+    assert figures["mean_gain_db"] == pytest.approx(20 * np.log10(0.9) + tilt / 2, abs=1e-6)
 
 
 def test_ps_ac_missing_state_fails(tmp_path):
@@ -113,3 +123,36 @@ def test_settle_missing_state_fails(tmp_path):
     (tmp_path / "settle.txt").write_text(text)
     with pytest.raises(MeasurementError, match="residual_63"):
         post.run("ps_settle", folder)
+
+
+def _stab_folder(tmp_path, dips, truncate=None):
+    """dips: {state: (frequency, |S22|)}; elsewhere |S22| = 0.5, so mu = 2."""
+    frequency = np.linspace(0.1e9, 50e9, 200)
+    for state in range(64):
+        s22 = np.full(frequency.size, 0.5)
+        if state in dips:
+            at, size = dips[state]
+            s22[np.argmin(np.abs(frequency - at))] = size
+        rows = [" frequency s11 s11 s21 s21 s12 s12 s22 s22"]
+        for index, value in enumerate(frequency):
+            if state == truncate and index > 50:
+                break
+            rows.append(" %.8e 0.3 0 2.0 0 0 0 %.8e 0" % (value, s22[index]))
+        (tmp_path / ("stab_state_%02d.txt" % state)).write_text("\n".join(rows) + "\n")
+    shutil.copy(os.path.join(CASES, "log_clean.txt"), tmp_path / "run.log")
+    return str(tmp_path), frequency
+
+
+@pytest.mark.parametrize("first, second", [(12, 37), (37, 12)])
+def test_ps_stab_least_mu_and_frequency(tmp_path, first, second):
+    folder, frequency = _stab_folder(tmp_path, {first: (3e9, 0.8), second: (20e9, 0.9)})
+    figures = post.run("ps_stab", folder)
+    assert figures["mu_min"] == pytest.approx(1 / 0.9)
+    expected = frequency[np.argmin(np.abs(frequency - 20e9))]
+    assert figures["mu_min_ghz"] == pytest.approx(expected / 1e9)
+
+
+def test_ps_stab_truncated_state_fails(tmp_path):
+    folder, _ = _stab_folder(tmp_path, {}, truncate=30)
+    with pytest.raises(MeasurementError):
+        post.run("ps_stab", folder)

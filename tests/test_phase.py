@@ -91,6 +91,27 @@ def test_worst_frequency_is_picked():
         assert phase.worst(phase.rms_phase_error(both))[0] == pytest.approx(3 / np.sqrt(2), rel=1e-6)
 
 
+def test_band_gain_spread_known_answer_in_both_orders():
+    levels = np.array([-1.0, 0.5, -2.0])
+    gains = np.stack([synthetic(level_db=level) for level in levels], axis=1)
+    assert phase.band_gain_spread(gains) == pytest.approx(2.5, abs=1e-9)
+    assert phase.band_gain_spread(gains[:, ::-1]) == pytest.approx(2.5, abs=1e-9)
+    gains[:, 1] *= 2
+    assert phase.band_gain_spread(gains) == pytest.approx(0.5 + 20 * np.log10(2) + 2.0, abs=1e-9)
+
+
+def test_band_gain_spread_averages_decibels():
+    # +1 dB and -1 dB states average to 0 dB, as flat as the 0 dB column
+    split = synthetic(gain_db=np.where(STATE % 2, 1.0, -1.0), level_db=0.0)
+    flat = synthetic(level_db=0.0)
+    assert phase.band_gain_spread(np.stack([split, flat], axis=1)) == pytest.approx(0, abs=1e-9)
+
+
+def test_band_gain_spread_needs_two_frequencies():
+    with pytest.raises(MeasurementError):
+        phase.band_gain_spread(synthetic())
+
+
 def test_wrong_state_count_fails():
     with pytest.raises(MeasurementError):
         phase.rms_phase_error(synthetic()[:63])
