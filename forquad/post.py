@@ -16,7 +16,7 @@ import sys
 import numpy as np
 
 from . import BAND_HZ, CENTRE_HZ, STATES, MeasurementError
-from . import compression, monitor, phase, twoport
+from . import compression, control, monitor, phase, twoport
 from .ngspice import check_log, read_table, read_values
 
 FREQUENCY_TOLERANCE_HZ = 1e3
@@ -133,6 +133,22 @@ def ps_monitor(folder):
     return {"monitor_error_pct": monitor.monitor_error_pct(measured, received)}
 
 
+def ps_dc(folder):
+    table = read_table(os.path.join(folder, "dc_states.txt"), STATES)
+    names = ["power", "supply", "sw", "poli", "polq"] + ["cb%d" % code for code in range(control.CODES)]
+    for name in names:
+        if name not in table:
+            raise MeasurementError("dc_states.txt lacks column %s" % name)
+    sweep = table[next(iter(table))]
+    if not np.allclose(sweep, np.arange(STATES), rtol=0, atol=1e-6):
+        raise MeasurementError("the sweep does not step the states 0 to %d" % (STATES - 1))
+    codeb = np.stack([table["cb%d" % code] for code in range(control.CODES)], axis=1)
+    checked = control.states_decoded(codeb, table["sw"], table["poli"], table["polq"], table["supply"])
+    if np.any(table["power"] <= 0):
+        raise MeasurementError("a state draws no power")
+    return {"states_checked": checked, "power_max_mw": phase.worst(table["power"] * 1e3)[0]}
+
+
 SETTLE_STATES = (0, 7, 8, 15, 16, 23, 24, 31, 32, 39, 40, 47, 48, 55, 56, 63)
 
 
@@ -151,7 +167,7 @@ def ps_settle(folder):
     return {"ringing_db": phase.worst(ratios)[0]}
 
 
-BENCHES = {"ps_ac": ps_ac, "ps_settle": ps_settle, "ps_stab": ps_stab, "ps_p1db": ps_p1db,
+BENCHES = {"ps_ac": ps_ac, "ps_dc": ps_dc, "ps_settle": ps_settle, "ps_stab": ps_stab, "ps_p1db": ps_p1db,
            "ps_power": ps_power, "ps_monitor": ps_monitor}
 
 
