@@ -134,19 +134,51 @@ def ps_monitor(folder):
 
 
 def ps_dc(folder):
-    table = read_table(os.path.join(folder, "dc_states.txt"), STATES)
-    names = ["power", "supply", "sw", "poli", "polq"] + ["cb%d" % code for code in range(control.CODES)]
-    for name in names:
-        if name not in table:
-            raise MeasurementError("dc_states.txt lacks column %s" % name)
-    sweep = table[next(iter(table))]
-    if not np.allclose(sweep, np.arange(STATES), rtol=0, atol=1e-6):
-        raise MeasurementError("the sweep does not step the states 0 to %d" % (STATES - 1))
-    codeb = np.stack([table["cb%d" % code] for code in range(control.CODES)], axis=1)
-    checked = control.states_decoded(codeb, table["sw"], table["poli"], table["polq"], table["supply"])
-    if np.any(table["power"] <= 0):
+    lines = ["codeb%d" % code for code in range(control.CODES)] + ["sw", "poli", "polq"]
+    names = []
+    for state in range(STATES):
+        names += ["%s_%02d" % (name, state) for name in ["power", "supply"] + lines]
+    values = read_values(os.path.join(folder, "dc_states.txt"), names)
+
+    def column(name):
+        return np.array([values["%s_%02d" % (name, state)] for state in range(STATES)])
+
+    codeb = np.stack([column("codeb%d" % code) for code in range(control.CODES)], axis=1)
+    checked = control.states_decoded(codeb, column("sw"), column("poli"), column("polq"),
+                                     column("supply"))
+    power = column("power")
+    if np.any(power <= 0):
         raise MeasurementError("a state draws no power")
-    return {"states_checked": checked, "power_max_mw": phase.worst(table["power"] * 1e3)[0]}
+    return {"states_checked": checked, "power_max_mw": phase.worst(power * 1e3)[0]}
+
+
+POWERUP_STATE = 21
+
+
+def ps_powerup(folder):
+    lines = ["codeb%d" % code for code in range(control.CODES)] + ["sw", "poli", "polq"]
+    names = ["ctrl_i_off", "ctrl_q_off", "ctrl_i_on", "ctrl_q_on", "supply"]
+    for line in lines:
+        names += ["%s_off_min" % line, "%s_off_max" % line, "%s_on" % line]
+    values = read_values(os.path.join(folder, "powerup.txt"), names)
+    half = values["supply"] / 2
+    if half <= 0:
+        raise MeasurementError("the supply is off")
+
+    # with VDDL off every code is off, the swap straight and both polarities low
+    defined = sum(values["codeb%d_off_min" % code] > half for code in range(control.CODES))
+    defined += sum(values["%s_off_max" % line] < half for line in ("sw", "poli", "polq"))
+
+    # after the ramp the phase word holds
+    selected, swap, poli, polq = control.decode(POWERUP_STATE)
+    low = [values["codeb%d_on" % code] < half for code in range(control.CODES)]
+    reached = (sum(low) == 1 and low[selected] and (values["sw_on"] > half) == bool(swap)
+               and (values["poli_on"] > half) == bool(poli) and (values["polq_on"] > half) == bool(polq))
+    return {"ctrl_off_ua": max(values["ctrl_i_off"], values["ctrl_q_off"]) * 1e6,
+            "lines_defined_off": defined,
+            "state_reached": int(reached),
+            "ctrl_i_on_ua": values["ctrl_i_on"] * 1e6,
+            "ctrl_q_on_ua": values["ctrl_q_on"] * 1e6}
 
 
 SETTLE_STATES = (0, 7, 8, 15, 16, 23, 24, 31, 32, 39, 40, 47, 48, 55, 56, 63)
@@ -167,7 +199,7 @@ def ps_settle(folder):
     return {"ringing_db": phase.worst(ratios)[0]}
 
 
-BENCHES = {"ps_ac": ps_ac, "ps_dc": ps_dc, "ps_settle": ps_settle, "ps_stab": ps_stab, "ps_p1db": ps_p1db,
+BENCHES = {"ps_ac": ps_ac, "ps_dc": ps_dc, "ps_powerup": ps_powerup, "ps_settle": ps_settle, "ps_stab": ps_stab, "ps_p1db": ps_p1db,
            "ps_power": ps_power, "ps_monitor": ps_monitor}
 
 
