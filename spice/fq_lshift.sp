@@ -12,7 +12,7 @@ xni     an     a       gnd   gnd  sg13_lv_nmos w=0.74u    l=0.13u ng=1   as=0.25
 * Each half is a mirror pulled up from its own reference branch, with no
 * cross-coupling, so the cell holds no latch that an operating point has to
 * resolve. The reference branch of the active half carries the standing current.
-xm1     du     a       gnd   gnd  sg13_hv_nmos w=1.00u    l=8u    ng=1   as=0.340p    ad=0.340p    ps=2.68u    pd=2.68u $ 2 to 5 uA standing, VDDL on the gate
+xm1     du     a       gnd   gnd  sg13_hv_nmos w=1.00u    l=8u    ng=1   as=0.340p    ad=0.340p    ps=2.68u    pd=2.68u $ 1 to 5 uA standing, VDDL on the gate
 xmp1    du     du      vcc   vcc  sg13_hv_pmos w=1.00u    l=0.5u  ng=1   as=0.340p    ad=0.340p    ps=2.68u    pd=2.68u $ mirror reference, short for a fast gate line
 xmp2    u      du      vcc   vcc  sg13_hv_pmos w=4.00u    l=0.5u  ng=1   as=1.360p    ad=1.360p    ps=8.68u    pd=8.68u $ 4 x reference, slow rise is the make edge
 xm2     u      an      gnd   gnd  sg13_hv_nmos w=4.00u    l=0.45u ng=1   as=1.360p    ad=1.360p    ps=8.68u    pd=8.68u $ fast fall is the break edge, wins over xmp2
