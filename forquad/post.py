@@ -16,7 +16,7 @@ import sys
 import numpy as np
 
 from . import BAND_HZ, CENTRE_HZ, STATES, MeasurementError
-from . import compression, monitor, phase, twoport
+from . import compression, control, monitor, phase, twoport
 from .ngspice import check_log, read_table, read_values
 
 FREQUENCY_TOLERANCE_HZ = 1e3
@@ -70,6 +70,7 @@ def ps_ac(folder):
         "rms_gain_error_db": phase.worst(rms_gain)[0],
         "mean_gain_db": float(phase.mean_gain(s21[:, centre])[0]),
         "input_return_loss_db": phase.worst(return_loss.min(axis=0), larger_is_worse=False)[0],
+        "band_gain_spread_db": phase.band_gain_spread(s21[:, band]),
     }
 
     # per-state record for the datasheet plots
@@ -97,11 +98,12 @@ def ps_stab(folder):
     frequency, tables = _state_tables(folder, "stab_state", ("s11", "s21", "s12", "s22"))
     if frequency[0] > 0.1e9 + FREQUENCY_TOLERANCE_HZ or frequency[-1] < 50e9 - FREQUENCY_TOLERANCE_HZ:
         raise MeasurementError("stability sweep must cover 0.1 to 50 GHz")
-    worst = np.inf
+    worst, where = np.inf, None
     for table in tables:
-        mu = twoport.mu_factor(table["s11"], table["s12"], table["s21"], table["s22"])
-        worst = min(worst, float(mu.min()))
-    return {"mu_min": worst}
+        least, at = twoport.least_mu(frequency, table["s11"], table["s12"], table["s21"], table["s22"])
+        if least < worst:
+            worst, where = least, at
+    return {"mu_min": worst, "mu_min_ghz": where / 1e9}
 
 
 def ps_p1db(folder):
@@ -131,6 +133,54 @@ def ps_monitor(folder):
     return {"monitor_error_pct": monitor.monitor_error_pct(measured, received)}
 
 
+def ps_dc(folder):
+    lines = ["codeb%d" % code for code in range(control.CODES)] + ["sw", "poli", "polq"]
+    names = []
+    for state in range(STATES):
+        names += ["%s_%02d" % (name, state) for name in ["power", "supply"] + lines]
+    values = read_values(os.path.join(folder, "dc_states.txt"), names)
+
+    def column(name):
+        return np.array([values["%s_%02d" % (name, state)] for state in range(STATES)])
+
+    codeb = np.stack([column("codeb%d" % code) for code in range(control.CODES)], axis=1)
+    checked = control.states_decoded(codeb, column("sw"), column("poli"), column("polq"),
+                                     column("supply"))
+    power = column("power")
+    if np.any(power <= 0):
+        raise MeasurementError("a state draws no power")
+    return {"states_checked": checked, "power_max_mw": phase.worst(power * 1e3)[0]}
+
+
+POWERUP_STATE = 21
+
+
+def ps_powerup(folder):
+    lines = ["codeb%d" % code for code in range(control.CODES)] + ["sw", "poli", "polq"]
+    names = ["ctrl_i_off", "ctrl_q_off", "ctrl_i_on", "ctrl_q_on", "supply"]
+    for line in lines:
+        names += ["%s_off_min" % line, "%s_off_max" % line, "%s_on" % line]
+    values = read_values(os.path.join(folder, "powerup.txt"), names)
+    half = values["supply"] / 2
+    if half <= 0:
+        raise MeasurementError("the supply is off")
+
+    # with VDDL off every code is off, the swap straight and both polarities low
+    defined = sum(values["codeb%d_off_min" % code] > half for code in range(control.CODES))
+    defined += sum(values["%s_off_max" % line] < half for line in ("sw", "poli", "polq"))
+
+    # after the ramp the phase word holds
+    selected, swap, poli, polq = control.decode(POWERUP_STATE)
+    low = [values["codeb%d_on" % code] < half for code in range(control.CODES)]
+    reached = (sum(low) == 1 and low[selected] and (values["sw_on"] > half) == bool(swap)
+               and (values["poli_on"] > half) == bool(poli) and (values["polq_on"] > half) == bool(polq))
+    return {"ctrl_off_ua": max(values["ctrl_i_off"], values["ctrl_q_off"]) * 1e6,
+            "lines_defined_off": defined,
+            "state_reached": int(reached),
+            "ctrl_i_on_ua": values["ctrl_i_on"] * 1e6,
+            "ctrl_q_on_ua": values["ctrl_q_on"] * 1e6}
+
+
 SETTLE_STATES = (0, 7, 8, 15, 16, 23, 24, 31, 32, 39, 40, 47, 48, 55, 56, 63)
 
 
@@ -149,7 +199,7 @@ def ps_settle(folder):
     return {"ringing_db": phase.worst(ratios)[0]}
 
 
-BENCHES = {"ps_ac": ps_ac, "ps_settle": ps_settle, "ps_stab": ps_stab, "ps_p1db": ps_p1db,
+BENCHES = {"ps_ac": ps_ac, "ps_dc": ps_dc, "ps_powerup": ps_powerup, "ps_settle": ps_settle, "ps_stab": ps_stab, "ps_p1db": ps_p1db,
            "ps_power": ps_power, "ps_monitor": ps_monitor}
 
 
