@@ -253,3 +253,13 @@ forquad design review, Section 4, with their cause and fix.
      - Not fixed yet. The series feedback has to be tuned with that
        coupling in place, and the cell drawn again for the present netlist;
        until then the VGA pair stays on the schematic in the macro benches.
+   * - With VDDL at 0 every control line of the core sat at 0 V, so all
+       sixteen array devices and both swap paths were on.
+     - The cross-coupled level shifter had only VDDL-driven pull-downs and
+       no state of its own without them.
+     - A shifter without a latch: two mirror halves and a weak pull-up on
+       the complement node while VDDL is off. Its propagation delay grew
+       from 2.4 ns to 25.6 ns at ss_cold with VDDL at 1.08 V
+       (``bias_lshift``), because the make edge now comes from a mirror
+       with a few microamps of reference current; a state change still
+       completes well inside a beam-switching interval, and ps_settle and

@@ -211,8 +211,18 @@ from the block configurations under benches/blocks.
        sixteen array devices and both swap paths on, CTRLI at 2.46 V and the
        VGA input HBT near Vce 1.58 V.
      - serious
-     - Not fixed yet. The planned fix is a weak pull-down in each level shifter, powered from VCC, that gives no code, swap straight, polarity low and monitor off while VDDL is absent.
-     - Not covered yet; pending row ``powerup_vddl``, with the bench that ramps VDDL after VCC and IREF at every corner.
+     - fq_lshift has no latch now. Each half is a PMOS mirror pulled up
+       from its own reference branch, whose NMOS has VDDL-level input on
+       its gate, and a weak long PMOS (gate on VDDL) pulls the complement
+       node high while VDDL is absent, so Y is low and YB high. The same
+       default gives no code (CODEB high), swap straight, polarity low and
+       monitor off in all fourteen instances.
+     - ps_powerup (VCC and IREF up, VDDL held at 0 for 300 ns, then a
+       100 ns ramp, warn=1, through fq_top) at tt, ss_cold, ss_hot and
+       ff_cold: largest current into a control core while VDDL is off
+       0.00075 uA (ss_hot), all eleven control lines at their defaults,
+       and phase word 21 reached after the ramp (rows powerup_ctrl_off,
+       powerup_lines_defined, powerup_state_reached).
    * - L3
      - fq_ind put omega L / 12 in series at DC too, so 25 ohm of the VGA
        input bias, 29 mV of the S2D tail and the 0.15 V OUTP drop came from

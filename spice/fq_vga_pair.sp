@@ -145,7 +145,7 @@ XqdumpI5   DCI    B2I    ESTI   GND    npn13G2 Nx=1
 XqdumpI6   DCI    B2I    ESTI   GND    npn13G2 Nx=1
 XqdumpI7   DCI    B2I    ESTI   GND    npn13G2 Nx=1
 XqdumpI8   DCI    B2I    ESTI   GND    npn13G2 Nx=1
-XrddI      VCC    DCI    GND    rppd w=4u l=1u                       $ 84 ohm, 0.14 V at the smallest code keeps the dump under 1.6 V at 0 dBm
+XrddI      VCC    DCI    GND    rppd w=4u l=1u                       $ 82 ohm, 0.14 V at the smallest code keeps the dump under 1.6 V at 0 dBm
 XcddI      DCI    GND    cap_cmim w=45u l=45u                        $ 3 pF, RF ground of the dump collectors
 
 * ------------------------------------------------------------------ path Q
@@ -276,7 +276,7 @@ XqdumpQ5   DCQ    B2Q    ESTQ   GND    npn13G2 Nx=1
 XqdumpQ6   DCQ    B2Q    ESTQ   GND    npn13G2 Nx=1
 XqdumpQ7   DCQ    B2Q    ESTQ   GND    npn13G2 Nx=1
 XqdumpQ8   DCQ    B2Q    ESTQ   GND    npn13G2 Nx=1
-XrddQ      VCC    DCQ    GND    rppd w=4u l=1u                       $ 84 ohm, 0.14 V at the smallest code keeps the dump under 1.6 V at 0 dBm
+XrddQ      VCC    DCQ    GND    rppd w=4u l=1u                       $ 82 ohm, 0.14 V at the smallest code keeps the dump under 1.6 V at 0 dBm
 XcddQ      DCQ    GND    cap_cmim w=45u l=45u                        $ 3 pF, RF ground of the dump collectors
 
 .ends fq_vga_pair
