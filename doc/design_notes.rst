@@ -262,4 +262,4 @@ forquad design review, Section 4, with their cause and fix.
        from 2.4 ns to 25.6 ns at ss_cold with VDDL at 1.08 V
        (``bias_lshift``), because the make edge now comes from a mirror
        with a few microamps of reference current; a state change still
-       completes well inside a beam-switching interval, and ps_settle and
+       completes well inside a beam-switching interval.
