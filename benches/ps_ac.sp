@@ -24,7 +24,9 @@ vtck   tck   0  dc 0
 vrst   rst_n 0  dc 0
 
 * 50 ohm ports
-vrf    rfsrc 0  dc 0 ac 1
+* rfin_dc is a DC level on the source, for the crossing with DC on RFIN
+.param rfin_dc = 0
+vrf    rfsrc 0  dc {rfin_dc} ac 1
 rsrc   rfsrc rfin  50
 rload  rfout 0     50
 
