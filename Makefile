@@ -73,7 +73,7 @@ CROSSINGS := ss_cold_typpass,ss_cold_highv,ff_hot_lowv,ff_hot_highv,tt_passwcs,f
 JOBS      ?= 4
 
 crossings: deps logic layout
-	signoff sim -j $(JOBS) benches/blocks/crossings.toml vga_ac fq_s2d_swing fq_balun_cm bias_ratio \
+	signoff sim -j $(JOBS) benches/blocks/crossings.toml fq_qgen_vga vga_ac fq_s2d_swing fq_balun_cm bias_ratio \
 	    --corner $(CROSSINGS) --samples 0 --out build/crossings
 	$(PYTHON) scripts/crossings.py build/crossings doc/crossings_tables.rst
 

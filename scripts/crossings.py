@@ -21,6 +21,11 @@ CORNERS = ["ss_cold_typpass", "ss_cold_highv", "ff_hot_lowv", "ff_hot_highv",
 
 # bench, figure, heading, bound (kind, value)
 TABLES = {
+    "fq_qgen_vga": [
+        ("qgen_amp_imb_db", "I/Q amplitude (dB)", ("max", 0.4)),
+        ("qgen_quad_err_deg", "Quadrature error (deg)", ("max", 2.0)),
+        ("qgen_return_loss_db", "Return loss (dB)", ("min", 10.0)),
+    ],
     "vga_ac": [
         ("rin_14g5_min_ohm", "Rin least (ohm)", ("min", 47.0)),
         ("rin_14g5_max_ohm", "Rin largest (ohm)", ("max", 53.0)),
