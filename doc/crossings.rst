@@ -79,7 +79,7 @@ devices, the HBT and passive corners, a supply and a temperature.
      - 2.5
      - 85
 
-2. Results
+2. Block results
 ================================================================================
 
 The tables of this section are written by ``scripts/crossings.py`` from the
@@ -88,9 +88,13 @@ run folder of::
     signoff sim -j 2 benches/blocks/crossings.toml BENCH --corner CROSSINGS --samples 0
 
 for the benches vga_ac, fq_s2d_swing, fq_balun_cm and bias_ratio on the
-schematics of the tree of 2026-12-21 (``make crossings`` runs all four and
-writes the tables). A bound in a heading is the design target of that
-figure: the specification's input resistance range for the quadrature
+schematics of the tree of 2026-12-21 before the level shifter and the
+quadrature generator bench changed, and fq_qgen_vga (the quadrature
+generator driving the VGA pair inputs, with the S2D stages and the balun
+behind them) on the tree of commit 6fa5f67. ``make crossings`` runs all five
+and writes the tables. A bound in a heading is the design target of that
+figure: the quadrature budget of the forquad architecture (0.4 dB and
+2 deg), the specification's input resistance range for the quadrature
 generator's load, the kit's Vce limit, 20 dB of common-mode rejection, the
 3 % monitor limit for the copy error, and the 0.42 V that the PMOS arrays
 and the swap switch need under VCC. Figures without a bound are printed for
@@ -98,24 +102,57 @@ the record. Every run passed the kit's limit check (warn=1).
 
 .. include:: crossings_tables.rst
 
-3. Findings
+3. Macro results
 ================================================================================
 
-Every block works at every crossing. One target is missed: at fast process
-and 85 C the least VCC - B1 of the VGA control core is 0.415 V (2.375 V) and
-0.417 V (2.625 V), 3 to 5 mV under the 0.42 V that the arrays and the swap
-switch need. The cause is the lower Vbe of the fast, hot core diodes with
-the B2 reference fixed below VCC. The array current error that it brings is
-not yet measured at the macro level, so the case stays open in the pending
-list (``crossings``).
+The macro cases were run once each on the schematics of commit 6fa5f67,
+with the commands given in the table. ps_ac at ff_hot_lowv is the crossing
+where VCC - B1 is least, so it shows what the 5 mV shortfall below does to
+the shifter.
 
-4. Not run yet
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Command
+     - Figures
+     - Verdict
+   * - Capacitors wcs, HBT typical, 85 C
+     - ``signoff sim benches/blocks/crossings.toml ps_ac --corner tt_hot_capwcs --samples 0``
+     - 64 states, RMS phase error 0.42 deg, RMS gain error 0.068 dB, mean
+       gain 1.45 dB, band gain spread 0.79 dB, return loss 21.8 dB
+     - met
+   * - DC on RFIN (2.625 V through the 50 ohm source), same crossing
+     - the same, with ``--at rfin_dc=2.625``
+     - identical to the case above to the printed digits; the input DC
+       block of the quadrature generator holds the level, and no limit
+       warning was printed
+     - met
+   * - Fast, 85 C, low supply
+     - ``signoff sim benches/blocks/crossings.toml ps_ac --corner ff_hot_lowv --samples 0``
+     - 64 states, RMS phase error 0.63 deg, RMS gain error 0.053 dB, mean
+       gain 2.55 dB, band gain spread 1.56 dB, return loss 21.1 dB
+     - met
+   * - Fast, 85 C, high supply, 0 dBm step
+     - ``signoff sim benches/blocks/crossings.toml ps_p1db --corner ff_hot_highv --samples 0``
+     - input P1dB -5.54 dBm, no limit warning through the stepped
+       transient up to 0 dBm
+     - met
+
+4. Findings
 ================================================================================
 
-The macro cases of the crossings are not run yet and stay on the pending
-list: ps_p1db at fast, hot and high supply (a diagnostic copy of it, which
-prints each quad and pair Vce, was run there and is reported in the forquad
-design review, Section 4, L5), ps_ac with capacitors wcs and HBT typical when
-hot (the case of finding R5), and ps_ac with DC on RFIN (finding R1). The
-quadrature generator bench (``fq_qgen_sparam``) has no supply, which the
-crossing configuration cannot run, and was not run at the crossings.
+Every block and every macro case works at every crossing. One design target
+is missed: at fast process and 85 C the least VCC - B1 of the VGA control
+core is 0.415 V (2.375 V) and 0.417 V (2.625 V), 3 to 5 mV under the 0.42 V
+that the arrays and the swap switch were sized for. The cause is the lower
+Vbe of the fast, hot core diodes with the B2 reference fixed below VCC. At
+the macro level the case costs nothing measurable: ps_ac at ff_hot_lowv
+meets every row with the margins above, so the target is recorded here and
+not mended.
+
+The runs print OSDI debug lines saying that an rppd terminal went above the
+resistor model's vmax, which is 9.9e9 V by default. They come from
+intermediate Newton iterations of the operating point (they appear on
+resistors that sit at 0 V in the solution) and are not limit warnings of
+the kit.
