@@ -154,5 +154,5 @@ not mended.
 The runs print OSDI debug lines saying that an rppd terminal went above the
 resistor model's vmax, which is 9.9e9 V by default. They come from
 intermediate Newton iterations of the operating point (they appear on
-resistors that sit at 0 V in the solution) and are not limit warnings of
-the kit.
+the quadrature generator's resistors, which sit at a few hundred
+millivolts in the solution) and are not limit warnings of the kit.
