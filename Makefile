@@ -50,13 +50,17 @@ build/layout/fq_bias_rppd.gds: layout/fq_bias_rppd.py
 build/layout/fq_bias.mag: layout/fq_bias.tcl build/layout/fq_bias_rppd.gds
 	rm -f $@ && $(MAGIC) layout/fq_bias.tcl </dev/null && test -s $@
 
+build/layout/fq_vga_pair.mag: layout/fq_vga_pair.tcl layout/fq_vga_pair_devices.py
+	mkdir -p build/layout
+	rm -f $@ && $(MAGIC) layout/fq_vga_pair.tcl </dev/null && test -s $@
+
 # Extracted netlists for the macro benches, parallel fingers merged
 build/merged/%.spice: build/layout/%.mag signoff/%.toml spice/%.sp scripts/merge_parallel.py
 	mkdir -p build/merged
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) scripts/merge_parallel.py build/extracted/$*.spice spice/$*.sp $@
 
-layout: build/merged/fq_swap.spice build/merged/fq_bias.spice
+layout: build/merged/fq_swap.spice build/merged/fq_bias.spice build/merged/fq_vga_pair.spice
 
 # ----------------------------------------------------------------- benches
 

@@ -82,16 +82,21 @@ proc pins {name args} {
 #   cap   w l        cmim: T top plate, B bottom plate (Metal4)
 #   space w          nothing, keeps columns of two rows aligned
 
-# caps of the input bias
+# caps of the input bias and the dump collector bypass
 dev cap   xcvb  {w 36.5 l 36.5}        1 0.0
 dev cap   xcn1  {w 25.8 l 25.8}        1 3.0
+dev cap   xcdd  {w 45 l 45}            1 3.0
 pins xcvb T vb up 0   B gnd down 0
 pins xcn1 T n1 up 0   B gnd down 0
+pins xcdd T dc up 0   B gnd down 0
 
-# input row: degeneration, input units, reference diode and base helper
-for {set k 1} {$k <= 4} {incr k} {
-    dev rv xre$k {w 1.45 l 0.5} 2 [expr {$k == 1 ? 0.0 : 0.6}]
-    pins xre$k T ein down -0.4   B in down 0.4
+# input row: degeneration as four groups of four in series, the input
+# units, the reference diode and base helper
+set chain {ein ea eb ec in}
+for {set k 1} {$k <= 16} {incr k} {
+    set group [expr {($k - 1) / 4}]
+    dev rh xre$k {w 5.85 l 0.5} 2 [expr {$k == 1 ? 0.0 : ($k % 4 == 1 ? 1.0 : 0.6)}]
+    pins xre$k L [lindex $chain $group] down 0   R [lindex $chain [expr {$group + 1}]] down 0
 }
 for {set k 1} {$k <= 8} {incr k} {
     dev npn xqin$k {nx 2 flip 0} 2 [expr {$k == 1 ? 1.0 : 0.5}]
@@ -111,7 +116,7 @@ pins xrcf L vcc up 0   R cf up 0
 # below and the collectors leave upwards, so the steering emitter never
 # runs beside the output.
 set pattern {o d d o o d d o o d d o o d d o}
-dev cap xcc {w 5.8 l 5.8} 3 0.0
+dev cap xcc {w 6.4 l 6.4} 3 0.0
 pins xcc T est down 1.5   B ctrl down -1.5
 set k 0
 foreach unit $pattern {
@@ -120,9 +125,11 @@ foreach unit $pattern {
     if {$unit eq "o"} {
         pins xqo$k C out up 0   B ctrl down -0.55   E est down 0.6
     } else {
-        pins xqd$k C vcc up 0   B b2 down -0.55   E est down 0.6
+        pins xqd$k C dc up 0   B b2 down -0.55   E est down 0.6
     }
 }
+dev rh xrdd {w 4 l 1} 3 1.0
+pins xrdd L dc up 0   R vcc up 0
 
 # core diodes, two rows over the steering units: D1 over the output, D2
 # over the dump units
@@ -170,34 +177,30 @@ pins xrb2 L vcc up 0   R b2 down 0
 pins xrr  L vcc up 0   R sr up 0
 
 # bias units: pin diode (p), I0v sink (s), reference copy (r) in common
-# centroid on two rows that share the IBVI channel
+# centroid on one row, bases on the IBVI channel below
 set bias {r s p s s p s r r s p s s p s r}
-foreach row {8 9} flip {1 0} {
-    set k 0
-    foreach unit $bias {
-        incr k
-        set name xb$unit${row}_$k
-        dev npn $name [list nx 1 flip $flip] $row [expr {$k == 1 ? 0.0 : 0.5}]
-        set cdir [expr {$flip ? "down" : "up"}]
-        set bdir [expr {$flip ? "up" : "down"}]
-        switch $unit {
-            p {pins $name CB ibv $bdir 0   E e0 $cdir 0.6}
-            s {pins $name C ce $cdir 0   B ibv $bdir 0   E es $cdir 0.6}
-            r {pins $name C pg $cdir 0   B ibv $bdir 0   E epm $cdir 0.6}
-        }
+set k 0
+foreach unit $bias {
+    incr k
+    set name xb${unit}_$k
+    dev npn $name {nx 1 flip 0} 8 [expr {$k == 1 ? 0.0 : 0.5}]
+    switch $unit {
+        p {pins $name CB ibv down 0   E e0 up 0.6}
+        s {pins $name C ce up 0   B ibv down 0   E es up 0.6}
+        r {pins $name C pg up 0   B ibv down 0   E epm up 0.6}
     }
 }
-dev npn xqvg {nx 1 flip 1} 8 1.0
-dev npn xqhs {nx 1 flip 1} 8 0.5
-pins xqvg C vg down 0   B ibv up 0   E evg down 0.6
-pins xqhs C vb down 0   B ibv up 0   E ehs down 0.6
+dev npn xqvg {nx 1 flip 0} 8 1.0
+dev npn xqhs {nx 1 flip 0} 8 0.5
+pins xqvg C vg up 0   B ibv down 0   E evg up 0.6
+pins xqhs C vb up 0   B ibv down 0   E ehs up 0.6
 
 # emitter resistors of the bias units
-dev rh xr0   {w 5 l 57.1}     10 0.0
-dev rh xrpm  {w 5 l 57.1}     10 1.0
-dev rh xrsk  {w 10 l 53.7}    11 0.0
-dev rh xrvg  {w 0.5 l 10.2}   11 1.0
-dev rh xrhs  {w 0.5 l 10.2}   11 1.0
+dev rh xr0   {w 5 l 76.7}     9 0.0
+dev rh xrpm  {w 5 l 76.7}     9 1.0
+dev rh xrsk  {w 10 l 72.3}    10 0.0
+dev rh xrvg  {w 0.5 l 14.6}   10 1.0
+dev rh xrhs  {w 0.5 l 14.6}   10 1.0
 pins xr0  L e0 down 0    R gnd up 0
 pins xrpm L epm down 0   R gnd up 0
 pins xrsk L es down 0    R gnd up 0
@@ -210,7 +213,7 @@ pins xrref B er near 0   T gnd near 0
 
 # port nets, their names in the I and Q halves, and the channel whose track
 # carries the label
-set ports {in INI INQ 1 out OUTI OUTQ 3 ctrl CTRLI CTRLQ 2 ibv IBVI IBVQ 8}
+set ports {in INI INQ 1 out OUTI OUTQ 3 ctrl CTRLI CTRLQ 2 ibv IBVI IBVQ 7}
 
 # nets whose tracks run to the axis, joined there to the mirror
 set bridges {0 gnd 0 vcc}
@@ -219,7 +222,7 @@ set bridges {0 gnd 0 vcc}
 # emitter turn the phase spread from under 1 deg to several degrees, so the
 # emitter keeps to the channel of the bases, and the output has a free slot
 # beside it.
-set order {2 {spare est spare ctrl b2 gnd} 3 {out spare vcc gnd ctrl b2}}
+set order {2 {spare est spare ctrl b2 gnd} 3 {out spare dc vcc gnd ctrl b2}}
 
 # ---------------------------------------------------------------- geometry
 
