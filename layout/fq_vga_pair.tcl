@@ -121,7 +121,7 @@ pins xcc T est down 1.5   B ctrl down -1.5
 set k 0
 foreach unit $pattern {
     incr k
-    dev npn xq$unit$k {nx 1 flip 0} 3 [expr {$k == 1 ? 1.5 : 0.5}]
+    dev npn xq$unit$k {nx 1 flip 0 trim 1} 3 [expr {$k == 1 ? 1.5 : 0.5}]
     if {$unit eq "o"} {
         pins xqo$k C out up 0   B ctrl down -0.55   E est down 0.6
     } else {
@@ -355,7 +355,10 @@ foreach {kind name sizes row gap} $table {
     dict with sizes {}
     if {$kind in {rv rh cap}} {set tag [string map {. p} ${w}_$l]}
     switch $kind {
-        npn {set cell fq_vga_npn$nx; set spec "$cell npn13G2 Nx=$nx"}
+        npn {
+            set cell fq_vga_npn$nx[expr {[dict exists $sizes trim] ? "_t" : ""}]
+            set spec "$cell npn13G2 Nx=$nx"
+        }
         rv  {set cell fq_vga_${res}_$tag; set spec "$cell $res w=${w}u l=${l}u b=0"}
         rh  {set cell fq_vga_${res}_${tag}_h; set spec "$cell $res w=${w}u l=${l}u b=0"}
         cap {set cell fq_vga_cmim_$tag; set spec "$cell cmim w=${w}u l=${l}u"}
