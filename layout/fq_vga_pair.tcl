@@ -13,7 +13,14 @@
 # two rows above, each unit over the steering unit that it mirrors: D1 over
 # the output units, D2 over the dump units, so each pair shares heat. The
 # bias units (pin diode, I0v sink, reference copy) are one common-centroid
-# block of two rows.
+# row.
+#
+# A few tenths of a fF from the output to the steering emitter add a phase
+# lead at the smallest control current. The emitter therefore keeps to the
+# channel below the steering row, the collectors leave upwards, and the
+# steering units are drawn with their emitter Metal1 and Metal2 cut back
+# from the collector pad (fq_vga_pair_devices.py), which halves the
+# coupling inside each unit.
 #
 # Devices stand in rows, and their pins rise to Metal3 tracks in the
 # channels between rows (Metal2 from Metal1 pins, Metal4 from emitters and

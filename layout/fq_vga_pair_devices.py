@@ -4,8 +4,8 @@
 # Called by fq_vga_pair.tcl with -rd cells="NAME PCELL KEY=VALUE ...;..." and
 # -rd out=GDS. Every cell keeps the PCell's origin, except a resistor named
 # *_h, which is turned to lie along x with its lower left corner at the origin.
-# A transistor named *_t keeps only the lower half of its emitter Metal2 and
-# Via1, to take the emitter plate away from the collector pad.
+# A transistor named *_t has its emitter metal cut back from the collector
+# pad, which halves the collector-to-emitter coupling of the unit.
 
 import pya
 
@@ -13,27 +13,25 @@ layout = pya.Layout()
 layout.technology_name = "sg13g2"
 names = []
 
-# Metal2 (10/0, pin 10/2) and Via1 (19/0) of the emitter end 0.02 um above
-# the middle of the emitter, 0.8 um from the collector pad instead of 0.24 um.
+# The emitter Metal1 (8/0, pin 8/2) ends at the top of the emitter window,
+# 0.51 um from the collector pad instead of 0.24 um. Its Metal2 (10/0, pin
+# 10/2) and Via1 (19/0) keep only the lower half, which holds four vias.
+def region(x1, y1, x2, y2):
+    return pya.Region(pya.DBox(x1, y1, x2, y2).to_itype(layout.dbu))
+
 def trim(cell):
-    keep = pya.Region(pya.DBox(-1.0, -1.0, 1.0, 0.02).to_itype(layout.dbu))
-    keep1 = pya.Region(pya.DBox(-1.0, -1.0, 1.0, 0.50).to_itype(layout.dbu))
     for number, datatype in ((8, 0), (8, 2)):
-        index = layout.find_layer(number, datatype)
-        shapes = cell.shapes(index)
-        region = pya.Region(shapes)
-        emitter = region & pya.Region(pya.DBox(-0.4, -0.9, 0.4, 0.9).to_itype(layout.dbu))
-        region = (region - emitter) + (emitter & keep1)
+        shapes = cell.shapes(layout.find_layer(number, datatype))
+        metal = pya.Region(shapes)
+        emitter = metal & region(-0.4, -0.9, 0.4, 0.9)
+        metal = (metal - emitter) + (emitter & region(-1.0, -1.0, 1.0, 0.5))
         shapes.clear()
-        shapes.insert(region)
+        shapes.insert(metal)
     for number, datatype in ((10, 0), (10, 2), (19, 0)):
-        index = layout.find_layer(number, datatype)
-        if index is None:
-            continue
-        shapes = cell.shapes(index)
-        region = pya.Region(shapes) & keep
+        shapes = cell.shapes(layout.find_layer(number, datatype))
+        metal = pya.Region(shapes) & region(-1.0, -1.0, 1.0, 0.02)
         shapes.clear()
-        shapes.insert(region)
+        shapes.insert(metal)
 
 for entry in cells.split(";"):
     words = entry.split()
