@@ -13,9 +13,10 @@ layout = pya.Layout()
 layout.technology_name = "sg13g2"
 names = []
 
-# The emitter Metal1 (8/0, pin 8/2) ends at the top of the emitter window,
-# 0.51 um from the collector pad instead of 0.24 um. Its Metal2 (10/0, pin
-# 10/2) and Via1 (19/0) keep only the lower half, which holds four vias.
+# Above the middle of the emitter its Metal1 (8/0, pin 8/2) narrows from
+# 0.7 to 0.3 um and ends at the top of the emitter window, 0.51 um from the
+# collector pad instead of 0.24 um. Its Metal2 (10/0, pin 10/2) and Via1
+# (19/0) keep only the lower half, which holds four vias.
 def region(x1, y1, x2, y2):
     return pya.Region(pya.DBox(x1, y1, x2, y2).to_itype(layout.dbu))
 
@@ -24,7 +25,8 @@ def trim(cell):
         shapes = cell.shapes(layout.find_layer(number, datatype))
         metal = pya.Region(shapes)
         emitter = metal & region(-0.4, -0.9, 0.4, 0.9)
-        metal = (metal - emitter) + (emitter & region(-1.0, -1.0, 1.0, 0.5))
+        kept = (emitter & region(-0.4, -0.9, 0.4, 0.02)) + (emitter & region(-0.15, 0.02, 0.15, 0.5))
+        metal = (metal - emitter) + kept
         shapes.clear()
         shapes.insert(metal)
     for number, datatype in ((10, 0), (10, 2), (19, 0)):
