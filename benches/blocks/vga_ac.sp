@@ -126,24 +126,10 @@ while j lt 16
     let vibv = {$pl}.ibvi
     let vcen = {$pl}.xpair.cei
     let vccv = {$pl}.vcc
-    let icin = 0
-    let icin = icin + {$pl}.@q.xpair.xqini1.qnpn13g2[ic]*1e3
-    let icin = icin + {$pl}.@q.xpair.xqini2.qnpn13g2[ic]*1e3
-    let icin = icin + {$pl}.@q.xpair.xqini3.qnpn13g2[ic]*1e3
-    let icin = icin + {$pl}.@q.xpair.xqini4.qnpn13g2[ic]*1e3
-    let icin = icin + {$pl}.@q.xpair.xqini5.qnpn13g2[ic]*1e3
-    let icin = icin + {$pl}.@q.xpair.xqini6.qnpn13g2[ic]*1e3
-    let icin = icin + {$pl}.@q.xpair.xqini7.qnpn13g2[ic]*1e3
-    let icin = icin + {$pl}.@q.xpair.xqini8.qnpn13g2[ic]*1e3
-    let i0v = 0
-    let i0v = i0v + {$pl}.@q.xpair.xqsinki1.qnpn13g2[ic]*1e6
-    let i0v = i0v + {$pl}.@q.xpair.xqsinki2.qnpn13g2[ic]*1e6
-    let i0v = i0v + {$pl}.@q.xpair.xqsinki3.qnpn13g2[ic]*1e6
-    let i0v = i0v + {$pl}.@q.xpair.xqsinki4.qnpn13g2[ic]*1e6
-    let i0v = i0v + {$pl}.@q.xpair.xqsinki5.qnpn13g2[ic]*1e6
-    let i0v = i0v + {$pl}.@q.xpair.xqsinki6.qnpn13g2[ic]*1e6
-    let i0v = i0v + {$pl}.@q.xpair.xqsinki7.qnpn13g2[ic]*1e6
-    let i0v = i0v + {$pl}.@q.xpair.xqsinki8.qnpn13g2[ic]*1e6
+    * Input current taken in the emitter choke, because the units of the
+    * extracted pair carry no schematic names to probe. It exceeds the
+    * collector current by the base current, under 0.3 %.
+    let icin = {$pl}.l.xlc.xchi.l1#branch * 1e3
   end
   alter vpq acmag = 0
   ac lin 3 13.5e9 15.5e9
@@ -314,7 +300,6 @@ echo "vce_out_max_v = $&vcemax"
 echo "vce_dump_max_v = $&vcedmax"
 echo "vce_in_max_v = $&vceimax"
 echo "ic_input_ma = $&icin"
-echo "i0v_ua = $&i0v"
 echo "idd_min_ma = $&iddmin"
 echo "idd_max_ma = $&iddmax"
 echo "rin_13g5_ohm = $&rin13"
