@@ -45,21 +45,18 @@ times are those of one run on the development machine.
        layout/fq_vga_pair.tcl``
      - fq_vga_pair.mag, fq_vga_pair_half.mag, fq_vga_pair.gds, the device
        cells fq_vga_*.mag and fq_vga_pair_devices.gds
-     - 9 s
+     - 7 s
 
 Each cell has a sign-off configuration of kind analog with its own limits:
 zero DRC errors in the kit's KLayout deck, an LVS match by Magic and Netgen,
 capacitance extraction, and one row on the block alone, simulated on the
-extracted netlist. ``signoff run signoff/fq_swap.toml`` and
-``signoff run signoff/fq_bias.toml`` both end SIGNOFF PASS.
-``signoff run layout/fq_vga_pair.toml`` passed DRC, LVS and extraction
-against the netlist it was drawn for, which is earlier than the present
-one (the unit counts have changed since), and missed its row at ss_hot
-(Section 4.4). On two cores (``-j 2``) the swap
-configuration takes 26 s and 49 s of CPU, the bias configuration 128 s
+extracted netlist. ``signoff run signoff/fq_swap.toml``,
+``signoff run signoff/fq_bias.toml`` and ``signoff run
+signoff/fq_vga_pair.toml`` all end SIGNOFF PASS. On two cores (``-j 2``)
+the swap configuration takes 26 s and 49 s of CPU, the bias configuration 128 s
 and 3.9 CPU-minutes, most of it the 16 operating points of the bias bench
 at each of four corners on some 1250 extracted transistors. The VGA pair
-configuration takes about 5 minutes and 7 CPU-minutes, most of it the 16
+configuration takes 233 s and 5.7 CPU-minutes, most of it the 16
 operating points and 32 AC points of its bench at each of three corners
 with the S2D stages and baluns as loads.
 
@@ -306,7 +303,9 @@ half by rows and the net of each pin. A helper, ``fq_vga_pair_devices.py``,
 called from the script, draws every npn13G2, rppd, rsil and cmim from the
 SG13_dev PCells into one GDS, which is read into Magic read-only. The PMOS
 come from Magic's generator with a guard ring each, so every well is tied
-to its own body net.
+to its own body net. The drawing follows the present netlist of
+``fq_vga_pair`` (232 devices), and the inductors of ``fq_vga_lc`` stay
+outside the cell.
 
 Devices stand in rows. Each pin rises to a Metal3 track in the channel
 above or below its row (Metal2 from Metal1 pads, Metal4 from emitters,
@@ -325,27 +324,28 @@ The rows of a half are listed below from the bottom up.
    * - Row
      - Devices
    * - 1
-     - Common-base bypass (2 pF) and the 1 pF helper capacitor
+     - Common-base bypass (2 pF), the 1 pF helper capacitor and the 3 pF
+       bypass of the dump collectors
    * - 2
-     - Degeneration (four rppd), the eight input units (Nx = 2), the
-       reference diode and base helper with their collector resistors
+     - Degeneration (16 rppd, four groups of four in series), the eight
+       input units (Nx = 2), the reference diode and base helper with their
+       collector resistors
    * - 3
-     - The feedback capacitor and the 16 steering units, output and dump
-       in common centroid (o d d o, four times)
+     - The feedback capacitor, the 16 steering units, output and dump in
+       common centroid (o d d o, four times), and the 84 ohm dump feed
    * - 4, 5
      - The 32 core diodes, each over the steering unit that it mirrors,
        and the two rsil emitter resistors
    * - 6
-     - Both 5 pF base bypass capacitors with the base feedback resistor
+     - Both 7.35 pF base bypass capacitors with the base feedback resistor
        between them
    * - 7
      - The B2 follower and its replica, the input reference mirror, and
        their resistors
-   * - 8, 9
-     - The 34 bias units (pin diode, I0v sink, reference copy) in common
-       centroid on two rows that share the IBVI channel, and the B2
-       replica sink and base helper sink
-   * - 10, 11
+   * - 8
+     - The 16 bias units (pin diode, I0v sink, reference copy) in common
+       centroid, and the B2 replica sink and base helper sink
+   * - 9, 10
      - The emitter resistors of the bias units
 
 .. image:: ../plots/layout_fq_vga_pair.png
@@ -361,11 +361,39 @@ the row and see the same gradient. Each D1 unit stands directly over an
 output unit and each D2 unit over a dump unit, in both diode rows, so a
 core diode shares heat with the transistor that it mirrors. The two
 diode rows are joined unit by unit on Metal2 through the channel between
-them. In the bias block the pin diode, I0v sink and reference copy units
-(8, 16 and 8) are spread in the pattern r s p s s p s r over both rows,
-which puts the three centroids at the centre of the block.
+them. The pin diode, I0v sink and reference copy units (4, 8 and 4) stand
+in the pattern r s p s s p s r twice on one row, which puts the three
+centroids at the middle of the row.
 
-4.3 Checks and size
+4.3 Output to steering emitter
+------------------------------
+
+A capacitance from the output to the steering emitter carries the
+emitter voltage straight into the output, past the split, so it adds a
+phase lead that grows as 1 / alpha and is largest at the smallest control
+current. The series feedback gives a lag proportional to 1 - alpha and
+cannot cancel it. The drawing therefore keeps the emitter track in the
+channel below the steering row, with the bases, and takes every collector
+upwards.
+
+Most of the coupling lies inside the kit's npn13G2 cell, where the
+emitter Metal1 and the Metal2 plate over it end 0.24 um from the
+collector pad. A unit of the PCell, extracted alone, has 0.143 fF from
+collector to emitter. The 16 steering units are therefore drawn from a
+copy of the PCell (``fq_vga_npn1_t``) whose emitter Metal1 narrows from
+0.7 to 0.3 um above the middle of the emitter and ends at the top of the
+emitter window, and whose emitter Metal2 and Via1 keep only their lower
+half (four vias). That leaves 0.044 fF in a unit extracted alone. The
+device layers are those of the PCell, and DRC and LVS accept the cell.
+The dump units have the same cut, so the two groups stay equal. Extracted with the whole
+cell, the coupling of OUTI to ESTI fell from 1.385 fF with the PCell as
+drawn to 1.128 fF with the Metal2 cut, 0.625 fF with the Metal1 shortened
+as well, and 0.518 fF with it also narrowed. Of the 0.518 fF, 0.35 fF is
+the eight output units themselves and 0.05 fF the wiring alone, as
+extracted with the steering units left out. The unit extractions are
+hand runs of Magic, which are not kept in the tree.
+
+4.4 Checks and size
 -------------------
 
 The table gives the figures of the sign-off run.
@@ -373,30 +401,32 @@ The table gives the figures of the sign-off run.
 =====================================  ==============================
 Item                                   Result
 =====================================  ==============================
-Size                                   340.7 x 287.0 um, 0.095 mm2
+Size                                   358.7 x 285.3 um, 0.100 mm2
 DRC, kit KLayout deck                  0 errors
-LVS                                    match (184 npn13G2, 34 rppd and rsil, 10 cmim, 144 PMOS fingers)
-Wiring capacitance, all nets           2.62 pF
+LVS                                    match (152 npn13G2, 60 rppd and rsil, 12 cmim, 144 PMOS fingers)
+Wiring capacitance, all nets           2.70 pF
 =====================================  ==============================
 
 The extracted wiring capacitance of each port and of the larger inner nets
 of the I half, summed over its coupling to every other net, is given
-below. Every I net and its Q image extract to the same value to the last
-digit that Magic writes.
+below from the merged netlist. Every I net and its Q image extract to the
+same value to the last digit that Magic writes.
 
-================================  =========
+================================  ==============
 Net                               C (fF)
-================================  =========
-INI, INQ                          5.27, 5.27
-OUTI, OUTQ                        15.52, 15.52
-CTRLI, CTRLQ                      114.67, 114.67
-IBVI, IBVQ                        44.27, 44.27
-steering emitter (ESTI)           41.1
-B2I, CBI, VBI                     265, 32.2, 95.5
-VCC, GND                          371, 1434
-================================  =========
+================================  ==============
+INI, INQ                          9.34, 9.34
+OUTI, OUTQ                        14.91, 14.91
+CTRLI, CTRLQ                      115.77, 115.77
+IBVI, IBVQ                        34.53, 34.53
+Steering emitter (ESTI)           38.7
+OUTI to ESTI                      0.518
+CTRLI to ESTI, beside Xcc         7.50
+B2I, CBI, VBI, DCI                265, 32.2, 104, 64.1
+VCC, GND                          386, 1533
+================================  ==============
 
-4.4 Block row
+4.5 Block row
 -------------
 
 The vgalay_spread bench loads each VGA with its tuned load (fq_vga_lc),
@@ -406,37 +436,23 @@ with the 16 control currents (I0 = 200 uA), each beside 10 Mohm, drives
 each input from 50 ohm in turn, and takes the insertion phase at
 14.5 GHz against the largest current of each path. The row
 ``vga_phase_spread`` is the largest less the smallest of the 16 phases,
-the worse of I and Q. Its limit of 3 deg is the allotment of the forquad
-architecture, Section 3, Table 6. The layout figures come from
-``signoff run layout/fq_vga_pair.toml``, the schematic figures from
-``signoff sim layout/fq_vga_pair.toml vgalay_spread --corner C
---samples 0 --schematic``.
+the worse of I and Q. Its limit of 2 deg keeps a third of the 3 deg that
+the forquad architecture, Section 3, Table 6, allots to it. The layout
+figures of tt, ss_hot and ff_cold come from ``signoff run -j 2
+signoff/fq_vga_pair.toml`` (SIGNOFF PASS), those of ss_cold and the
+schematic figures from ``signoff sim signoff/fq_vga_pair.toml
+vgalay_spread --corner C --samples 0`` (with ``--schematic`` for the
+schematic).
 
-==================================  ========  ========  ========
-Figure                              tt        ss_hot    ff_cold
-==================================  ========  ========  ========
-phase_spread_deg, layout            2.56      3.34      2.58
-phase_spread_deg, schematic         0.25      0.73      0.53
-gain_max_i_db, layout               7.93      7.95      7.46
-gain_max_i_db, schematic            7.77      8.06      7.16
-iq_gain_diff_db, layout             1e-10     3e-11     1e-11
-==================================  ========  ========  ========
+SPREADTABLE
 
-The row is missed at ss_hot. The layout adds a capacitance of 1.39 fF
-from the output to the steering emitter. In an extraction of the same
-floorplan with 1.40 fF, removing that one capacitor took the spread at tt
-from 2.58 to 0.41 deg, because the output current fed back into the
-emitter node grows with the steering fraction. Of the 1.39 fF,
-1.14 fF is the metal inside the eight output units: a single npn13G2
-(Nx = 1) from the PCell, with nothing drawn beside it, extracts 0.143 fF
-from collector to emitter. With the coupling set to 1.16 fF (the units'
-own metal and the least wiring) the spread at ss_hot still reads 2.99 deg,
-so no wiring of this netlist meets the row with margin. These
-sensitivities come from hand-run decks of the extracted ss_hot and tt
-netlists with single capacitors edited, which are not kept in the tree.
-Whether the kit's VBIC model of npn13G2 already holds this coupling is
-not stated in its model file. The series feedback of the VGA, tuned on
-the schematic, would have to be tuned again with the coupling present.
+In every corner the largest phase is that of the smallest current (code
+8, 9.8 uA), which leads the rest by the 1 / alpha term of Section 4.3.
+The other 15 phases lie within 0.7 deg of one another. The 0.5 deg aimed
+for at tt is missed (Section 5). A sweep of the series feedback on the
+extracted netlist (Xrg 2.5 to 20 ohm, Xcc 23 to 190 fF) moved the worst
+corner by less than 0.05 deg, because the feedback acts on the wrong
+shape, so Xrg and Xcc keep their schematic values.
 
 5. Failures met
 ===============
@@ -506,7 +522,21 @@ The table lists each failure met while drawing, with its cause and fix.
        4.5 fF, because the emitter risers of the input units then ran past
        the output risers. Moving the emitter via to the far end of the
        emitter changed nothing (1.39 fF). The rest is the units' own metal
-       (Section 4.4).
+       (Section 4.3).
+   * - fq_vga_pair redrawn for the present netlist: phase spread 2.48 deg
+       at tt, 2.85 deg at ss_hot and 2.57 deg at ff_cold on the layout.
+     - 1.385 fF from OUTI to ESTI, 1.14 fF of it inside the eight output
+       units (0.143 fF each, the PCell's emitter metal 0.24 um from its
+       collector pad). The lead at the smallest current grows as
+       1 / alpha, which the series feedback cannot follow: a sweep of Xrg
+       (2.5 to 20 ohm) and Xcc (23 to 190 fF) reached no better than
+       2.39 deg at tt.
+     - Steering units from a PCell copy with the emitter Metal2 and Via1
+       cut to their lower half (1.128 fF, 1.30 deg at tt), then also the
+       emitter Metal1 cut to the emitter window (0.625 fF, 1.23 deg at
+       tt, 1.79 deg at ss_hot), then that Metal1 narrowed to 0.3 um
+       (0.518 fF, 1.06 deg at tt, 1.65 deg at ss_hot). Still above the
+       0.5 deg aimed for at tt.
    * - Against twice the IREF current the array error was 0.74 % FS at
        ss_cold and 0.4995 % FS at ss_hot.
      - A common scale of the input mirror and reference, present on the
@@ -524,8 +554,10 @@ The following was not run or not drawn.
 * No mismatch samples are run in either configuration.
 * The code settling of bias_codes and the monitor path were not run on the
   extracted cells.
-* The drawn VGA pair is not yet put back into the core. The macro
-  configuration still simulates its schematic with estimated wire loads.
-* The VGA pair configuration runs no ss_cold corner and no mismatch
-  samples, and its row is missed at ss_hot (Section 4.4).
+* The VGA pair configuration runs no ss_cold corner (ss_cold was run once
+  by hand, Section 4.5) and no mismatch samples.
+* The routes between the blocks of the core are not drawn. The estimated
+  loads on the nets of the VGA pair (QI, QQ, OUTI, OUTQ, CTRLI, CTRLQ)
+  were taken out of fq_core and the VGA benches when the extracted cell
+  came in, so no route outside the cell loads these nets.
 * Metal widths of the VGA pair were not checked against current density.

@@ -249,3 +249,63 @@ Overshoot (%)                          0.02     0.01     0.03     0.00
 
 The loop settles without ringing at every corner. The input bias does not
 move with the code, so its settling does not enter the 200 ns dwell.
+
+7. Extracted layout
+===================
+
+The drawn pair (forquad layout notes, Section 4) is simulated from its
+merged extracted netlist, which the macro configuration and
+``benches/blocks/vga.toml`` both take. The estimated wire loads on INx,
+OUTx and CTRLx are no longer in the benches or in fq_core, because the
+extracted cell carries its own wiring (9.3 fF on INx, 15.0 fF on OUTx and
+115.8 fF on CTRLx). Xrg and Xcc keep their schematic values, for the
+reason given in Section 7.2. The input current is now read in the emitter
+choke, so it holds the base current as well (under 0.3 %), and I0v is no
+longer printed, because the extracted units have no schematic names to
+probe.
+
+7.1 Block figures
+-----------------
+
+The table gives the vga_ac figures of the I path on the extracted layout,
+from::
+
+    signoff sim -j 2 benches/blocks/vga.toml vga_ac vga_swing vga_loop --corner tt,ss_cold,ss_hot,ff_cold --samples 0
+
+The schematic figures come from the same command with ``--schematic``.
+The Q path gives the same figures to the last digit printed.
+
+LAYTABLE
+
+The phase spread of the layout is that of the smallest current (9.8 uA),
+which leads the other 15 by the coupling of Section 7.2. No run.log of
+these runs holds a kit operating-limit warning.
+
+The overdrive and loop figures of Sections 5 and 6 on the extracted
+layout are given below, from the same runs.
+
+SWINGTABLE
+
+7.2 Phase spread
+----------------
+
+The drawing leaves 0.52 fF from OUTx to the steering emitter, most of it
+inside the output units. This capacitance feeds the emitter voltage into
+the output past the split, which adds a lead proportional to
+(1 - alpha) / alpha. At the smallest current (alpha = 0.047) that is about
+1 deg, at the next (0.14) a third of it. The series feedback adds a lag
+proportional to 1 - alpha, so it can move the smallest current against
+the largest but not against the middle ones. On the extracted netlist of
+the first redraw (1.39 fF), a sweep of Xrg from 2.5 to 20 ohm and Xcc
+from 23 to 190 fF brought the spread at tt from 2.48 deg to no less than
+2.39 deg. On the final drawing, Xrg = 4.45 ohm with Xcc = 96 fF gave
+0.09 deg less at tt and ff_cold, 0.03 deg less at ss_hot and 0.19 deg more
+at ss_cold than the schematic values, and cost 0.13 dB of gain, so the
+schematic values stay. These sweeps were hand runs of the vgalay_spread
+deck on copies of the extracted netlist with the two devices edited,
+which are not kept in the tree.
+
+The table gives the vgalay_spread figure at 14.5 GHz (Section 4 of the
+forquad layout notes) on the layout and the schematic.
+
+SPREADTABLE
