@@ -275,7 +275,47 @@ from::
 The schematic figures come from the same command with ``--schematic``.
 The Q path gives the same figures to the last digit printed.
 
-LAYTABLE
+===================================  =======  =======  =======  =======
+Figure                               tt       ss_cold  ss_hot   ff_cold
+===================================  =======  =======  =======  =======
+Input current (mA)                   1.958    1.661    2.422    1.460
+Rin at INx, 13.5 GHz (ohm)           49.73    51.64    51.60    48.06
+Rin at INx, 14.5 GHz (ohm)           49.82    51.76    51.72    48.14
+Rin at INx, 15.5 GHz (ohm)           49.86    51.83    51.77    48.17
+Rin range over the 16 currents       0.05     0.06     0.07     0.05
+S11, 14.5 GHz (dB)                   -34.3    -30.5    -31.2    -31.9
+Gain at Imax, 13.5 GHz (dB)          7.81     8.18     8.04     7.39
+Gain at Imax, 14.5 GHz (dB)          8.21     8.57     8.40     7.78
+Gain at Imax, 15.5 GHz (dB)          8.41     8.73     8.52     8.03
+Ratio error, 14.5 GHz (% FS)         1.10     1.75     1.76     1.61
+Phase spread, 13.5 GHz (deg)         0.94     0.80     1.17     0.98
+Phase spread, 14.5 GHz (deg)         1.07     0.73     1.67     1.08
+Phase spread, 15.5 GHz (deg)         1.34     0.87     2.20     1.18
+Octant RMS phase, 14.5 GHz (deg)     0.33     0.19     0.16     0.64
+Octant RMS gain, 14.5 GHz (dB)       0.045    0.077    0.079    0.014
+Output Vce, largest (V)              1.443    1.560    1.470    1.427
+VCC - B1, least (V)                  0.489    0.566    0.534    0.454
+===================================  =======  =======  =======  =======
+
+The schematic, with the same benches and no wire loads, gives the figures
+below. Against Section 4, where the benches still carried the estimated
+wire loads, the gain is 0.5 to 0.6 dB lower at 14.5 GHz, because the load
+lost 20 fF and its peak moved up in frequency, and S11 is 5.5 to 7.6 dB
+worse. The drawn cell puts 15 fF of its own on OUTx, so the layout comes
+within 0.2 dB of the gain of Section 4.
+
+===================================  =======  =======  =======  =======
+Figure, schematic                    tt       ss_cold  ss_hot   ff_cold
+===================================  =======  =======  =======  =======
+Rin at INx, 14.5 GHz (ohm)           49.38    51.21    51.20    47.75
+S11, 14.5 GHz (dB)                   -24.6    -23.7    -23.9    -24.5
+Gain at Imax, 14.5 GHz (dB)          7.83     8.19     8.07     7.39
+Ratio error, 14.5 GHz (% FS)         0.87     1.45     1.47     1.63
+Phase spread, 13.5 GHz (deg)         0.54     0.94     0.26     0.71
+Phase spread, 14.5 GHz (deg)         0.46     0.80     0.28     0.70
+Phase spread, 15.5 GHz (deg)         0.35     0.68     0.59     0.68
+Octant RMS phase, 14.5 GHz (deg)     0.32     0.16     0.07     0.65
+===================================  =======  =======  =======  =======
 
 The phase spread of the layout is that of the smallest current (9.8 uA),
 which leads the other 15 by the coupling of Section 7.2. No run.log of
@@ -284,7 +324,19 @@ these runs holds a kit operating-limit warning.
 The overdrive and loop figures of Sections 5 and 6 on the extracted
 layout are given below, from the same runs.
 
-SWINGTABLE
+=====================================  =======  =======  =======  =======
+Figure, extracted layout               tt       ss_cold  ss_hot   ff_cold
+=====================================  =======  =======  =======  =======
+Output Vce peak, I path (V)            1.290    1.445    1.241    1.338
+Dump Vce peak, I path (V)              1.335    1.471    1.342    1.343
+Input Vce least, I path (V)            0.872    0.625    0.683    1.012
+Output Vce peak, Q path (V)            1.460    1.573    1.488    1.443
+OUTI peak to peak (V)                  0.667    0.649    0.696    0.607
+S2D quad Vce peak, I path (V)          1.333    1.299    1.248    1.411
+Input base step (mV)                   15.1     13.3     19.7     10.5
+Overshoot (%)                          0.01     0.02     0.04     0.00
+98 % rise time (ns)                    14.3     13.7     20.8     10.1
+=====================================  =======  =======  =======  =======
 
 7.2 Phase spread
 ----------------
