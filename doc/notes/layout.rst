@@ -438,21 +438,28 @@ each input from 50 ohm in turn, and takes the insertion phase at
 ``vga_phase_spread`` is the largest less the smallest of the 16 phases,
 the worse of I and Q. Its limit of 2 deg keeps a third of the 3 deg that
 the forquad architecture, Section 3, Table 6, allots to it. The layout
-figures of tt, ss_hot and ff_cold come from ``signoff run -j 2
-signoff/fq_vga_pair.toml`` (SIGNOFF PASS), those of ss_cold and the
-schematic figures from ``signoff sim signoff/fq_vga_pair.toml
-vgalay_spread --corner C --samples 0`` (with ``--schematic`` for the
-schematic).
+figures come from ``signoff run -j 2 signoff/fq_vga_pair.toml`` (SIGNOFF
+PASS), the schematic figures from ``signoff sim -j 2
+signoff/fq_vga_pair.toml vgalay_spread --corner tt,ss_hot,ss_cold,ff_cold
+--samples 0 --schematic``. The gain at the largest current is 7.77 to
+8.57 dB on the layout and 7.38 to 8.19 dB on the schematic, and I and Q
+agree within 1e-9 dB and 1e-9 deg on both.
 
-SPREADTABLE
+==================================  ========  ========  ========  ========
+Figure (deg)                        tt        ss_cold   ss_hot    ff_cold
+==================================  ========  ========  ========  ========
+phase_spread_deg, layout            1.06      0.71      1.65      1.07
+phase_spread_deg, schematic         0.46      0.80      0.28      0.70
+==================================  ========  ========  ========  ========
 
-In every corner the largest phase is that of the smallest current (code
-8, 9.8 uA), which leads the rest by the 1 / alpha term of Section 4.3.
-The other 15 phases lie within 0.7 deg of one another. The 0.5 deg aimed
-for at tt is missed (Section 5). A sweep of the series feedback on the
-extracted netlist (Xrg 2.5 to 20 ohm, Xcc 23 to 190 fF) moved the worst
-corner by less than 0.05 deg, because the feedback acts on the wrong
-shape, so Xrg and Xcc keep their schematic values.
+At tt, ss_hot and ff_cold the largest phase on the layout is that of the
+smallest current (code 8, 9.8 uA), which leads the other 15 by 0.85 to
+1.05 deg through the 1 / alpha term of Section 4.3, while those 15 lie
+within 0.65 deg of one another. At ss_cold the smallest current leads
+least and the spread is set by the middle currents, as on the schematic.
+The 0.5 deg aimed for at tt is missed (Section 5). The series feedback
+keeps its schematic values, because a retune does not pay on the layout
+(forquad VGA notes, Section 7.2).
 
 5. Failures met
 ===============

@@ -257,7 +257,7 @@ The drawn pair (forquad layout notes, Section 4) is simulated from its
 merged extracted netlist, which the macro configuration and
 ``benches/blocks/vga.toml`` both take. The estimated wire loads on INx,
 OUTx and CTRLx are no longer in the benches or in fq_core, because the
-extracted cell carries its own wiring (9.3 fF on INx, 15.0 fF on OUTx and
+extracted cell carries its own wiring (9.3 fF on INx, 14.9 fF on OUTx and
 115.8 fF on CTRLx). Xrg and Xcc keep their schematic values, for the
 reason given in Section 7.2. The input current is now read in the emitter
 choke, so it holds the base current as well (under 0.3 %), and I0v is no
@@ -272,7 +272,6 @@ from::
 
     signoff sim -j 2 benches/blocks/vga.toml vga_ac vga_swing vga_loop --corner tt,ss_cold,ss_hot,ff_cold --samples 0
 
-The schematic figures come from the same command with ``--schematic``.
 The Q path gives the same figures to the last digit printed.
 
 ===================================  =======  =======  =======  =======
@@ -297,8 +296,9 @@ Output Vce, largest (V)              1.443    1.560    1.470    1.427
 VCC - B1, least (V)                  0.489    0.566    0.534    0.454
 ===================================  =======  =======  =======  =======
 
-The schematic, with the same benches and no wire loads, gives the figures
-below. Against Section 4, where the benches still carried the estimated
+The schematic, with the same bench and no wire loads, gives the figures
+below, from ``signoff sim benches/blocks/vga.toml vga_ac --corner
+tt,ss_cold,ss_hot,ff_cold --samples 0 --schematic``. Against Section 4, where the benches still carried the estimated
 wire loads, the gain is 0.5 to 0.6 dB lower at 14.5 GHz, because the load
 lost 20 fF and its peak moved up in frequency, and S11 is 5.5 to 7.6 dB
 worse. The drawn cell puts 15 fF of its own on OUTx, so the layout comes
@@ -350,14 +350,53 @@ proportional to 1 - alpha, so it can move the smallest current against
 the largest but not against the middle ones. On the extracted netlist of
 the first redraw (1.39 fF), a sweep of Xrg from 2.5 to 20 ohm and Xcc
 from 23 to 190 fF brought the spread at tt from 2.48 deg to no less than
-2.39 deg. On the final drawing, Xrg = 4.45 ohm with Xcc = 96 fF gave
-0.09 deg less at tt and ff_cold, 0.03 deg less at ss_hot and 0.19 deg more
-at ss_cold than the schematic values, and cost 0.13 dB of gain, so the
-schematic values stay. These sweeps were hand runs of the vgalay_spread
+2.39 deg, and a larger Xrg made it worse at every Xcc. On the final
+drawing, the best pair of that sweep (Xrg = 4.45 ohm, Xcc = 96 fF) gave
+0.07 deg less at tt, 0.04 deg less at ff_cold, 0.01 deg less at ss_hot and
+0.35 deg more at ss_cold than the schematic values, and cost 0.13 dB of
+gain and some ratio error, so the schematic values stay. These sweeps were hand runs of the vgalay_spread
 deck on copies of the extracted netlist with the two devices edited,
 which are not kept in the tree.
 
 The table gives the vgalay_spread figure at 14.5 GHz (Section 4 of the
 forquad layout notes) on the layout and the schematic.
 
-SPREADTABLE
+==================================  ========  ========  ========  ========
+Figure (deg)                        tt        ss_cold   ss_hot    ff_cold
+==================================  ========  ========  ========  ========
+phase_spread_deg, layout            1.06      0.71      1.65      1.07
+phase_spread_deg, schematic         0.46      0.80      0.28      0.70
+==================================  ========  ========  ========  ========
+
+The schematic column has no wire loads. With the wire loads of Section 4
+the schematic read 0.23 deg at tt in vga_ac. The layout adds 0.6 deg at
+tt and 1.4 deg at ss_hot, almost all of it at the smallest current.
+
+7.3 In the macro
+----------------
+
+The macro configuration takes the extracted pair beside the extracted
+bias arrays and swap switch. The figures below come from one ps_ac run
+at each corner, with::
+
+    signoff sim signoff/forquad.toml ps_ac --corner C --samples 0
+
+The last column is the ss_hot run of the same bench with the VGA pair on
+its schematic and the estimated wire loads, as the forquad README gives
+it.
+
+==================================  ========  ========  ================
+Figure                              tt        ss_hot    ss_hot, before
+==================================  ========  ========  ================
+States                              64        64        64
+RMS phase error (deg)               0.40      0.42      0.36
+Largest phase error (deg)           0.77      0.89
+RMS gain error (dB)                 0.055     0.101     0.098
+Mean gain, 14.5 GHz (dB)            2.25      0.27      0.46
+Band spread of the mean gain (dB)   0.76      0.80      1.00
+Input return loss (dB)              22.2      23.1      23.1
+==================================  ========  ========  ================
+
+The extracted pair costs 0.06 deg of RMS phase error and 0.19 dB of mean
+gain at ss_hot. Every row of the specification that ps_ac gives holds at
+both corners.
