@@ -249,3 +249,154 @@ Overshoot (%)                          0.02     0.01     0.03     0.00
 
 The loop settles without ringing at every corner. The input bias does not
 move with the code, so its settling does not enter the 200 ns dwell.
+
+7. Extracted layout
+===================
+
+The drawn pair (forquad layout notes, Section 4) is simulated from its
+merged extracted netlist, which the macro configuration and
+``benches/blocks/vga.toml`` both take. The estimated wire loads on INx,
+OUTx and CTRLx are no longer in the benches or in fq_core, because the
+extracted cell carries its own wiring (9.3 fF on INx, 14.9 fF on OUTx and
+115.8 fF on CTRLx). Xrg and Xcc keep their schematic values, for the
+reason given in Section 7.2. The input current is now read in the emitter
+choke, so it holds the base current as well (under 0.3 %), and I0v is no
+longer printed, because the extracted units have no schematic names to
+probe.
+
+7.1 Block figures
+-----------------
+
+The table gives the vga_ac figures of the I path on the extracted layout,
+from::
+
+    signoff sim -j 2 benches/blocks/vga.toml vga_ac vga_swing vga_loop --corner tt,ss_cold,ss_hot,ff_cold --samples 0
+
+The Q path gives the same figures to the last digit printed.
+
+===================================  =======  =======  =======  =======
+Figure                               tt       ss_cold  ss_hot   ff_cold
+===================================  =======  =======  =======  =======
+Input current (mA)                   1.958    1.661    2.422    1.460
+Rin at INx, 13.5 GHz (ohm)           49.73    51.64    51.60    48.06
+Rin at INx, 14.5 GHz (ohm)           49.82    51.76    51.72    48.14
+Rin at INx, 15.5 GHz (ohm)           49.86    51.83    51.77    48.17
+Rin range over the 16 currents       0.05     0.06     0.07     0.05
+S11, 14.5 GHz (dB)                   -34.3    -30.5    -31.2    -31.9
+Gain at Imax, 13.5 GHz (dB)          7.81     8.18     8.04     7.39
+Gain at Imax, 14.5 GHz (dB)          8.21     8.57     8.40     7.78
+Gain at Imax, 15.5 GHz (dB)          8.41     8.73     8.52     8.03
+Ratio error, 14.5 GHz (% FS)         1.10     1.75     1.76     1.61
+Phase spread, 13.5 GHz (deg)         0.94     0.80     1.17     0.98
+Phase spread, 14.5 GHz (deg)         1.07     0.73     1.67     1.08
+Phase spread, 15.5 GHz (deg)         1.34     0.87     2.20     1.18
+Octant RMS phase, 14.5 GHz (deg)     0.33     0.19     0.16     0.64
+Octant RMS gain, 14.5 GHz (dB)       0.045    0.077    0.079    0.014
+Output Vce, largest (V)              1.443    1.560    1.470    1.427
+VCC - B1, least (V)                  0.489    0.566    0.534    0.454
+===================================  =======  =======  =======  =======
+
+The schematic, with the same bench and no wire loads, gives the figures
+below, from ``signoff sim benches/blocks/vga.toml vga_ac --corner
+tt,ss_cold,ss_hot,ff_cold --samples 0 --schematic``. Against Section 4, where the benches still carried the estimated
+wire loads, the gain is 0.5 to 0.6 dB lower at 14.5 GHz, because the load
+lost 20 fF and its peak moved up in frequency, and S11 is 5.5 to 7.6 dB
+worse. The drawn cell puts 15 fF of its own on OUTx, so the layout comes
+within 0.2 dB of the gain of Section 4.
+
+===================================  =======  =======  =======  =======
+Figure, schematic                    tt       ss_cold  ss_hot   ff_cold
+===================================  =======  =======  =======  =======
+Rin at INx, 14.5 GHz (ohm)           49.38    51.21    51.20    47.75
+S11, 14.5 GHz (dB)                   -24.6    -23.7    -23.9    -24.5
+Gain at Imax, 14.5 GHz (dB)          7.83     8.19     8.07     7.39
+Ratio error, 14.5 GHz (% FS)         0.87     1.45     1.47     1.63
+Phase spread, 13.5 GHz (deg)         0.54     0.94     0.26     0.71
+Phase spread, 14.5 GHz (deg)         0.46     0.80     0.28     0.70
+Phase spread, 15.5 GHz (deg)         0.35     0.68     0.59     0.68
+Octant RMS phase, 14.5 GHz (deg)     0.32     0.16     0.07     0.65
+===================================  =======  =======  =======  =======
+
+The phase spread of the layout is that of the smallest current (9.8 uA),
+which leads the other 15 by the coupling of Section 7.2. No run.log of
+these runs holds a kit operating-limit warning.
+
+The overdrive and loop figures of Sections 5 and 6 on the extracted
+layout are given below, from the same runs.
+
+=====================================  =======  =======  =======  =======
+Figure, extracted layout               tt       ss_cold  ss_hot   ff_cold
+=====================================  =======  =======  =======  =======
+Output Vce peak, I path (V)            1.290    1.445    1.241    1.338
+Dump Vce peak, I path (V)              1.335    1.471    1.342    1.343
+Input Vce least, I path (V)            0.872    0.625    0.683    1.012
+Output Vce peak, Q path (V)            1.460    1.573    1.488    1.443
+OUTI peak to peak (V)                  0.667    0.649    0.696    0.607
+S2D quad Vce peak, I path (V)          1.333    1.299    1.248    1.411
+Input base step (mV)                   15.1     13.3     19.7     10.5
+Overshoot (%)                          0.01     0.02     0.04     0.00
+98 % rise time (ns)                    14.3     13.7     20.8     10.1
+=====================================  =======  =======  =======  =======
+
+7.2 Phase spread
+----------------
+
+The drawing leaves 0.52 fF from OUTx to the steering emitter, most of it
+inside the output units. This capacitance feeds the emitter voltage into
+the output past the split, which adds a lead proportional to
+(1 - alpha) / alpha. At the smallest current (alpha = 0.047) that is about
+1 deg, at the next (0.14) a third of it. The series feedback adds a lag
+proportional to 1 - alpha, so it can move the smallest current against
+the largest but not against the middle ones. On the extracted netlist of
+the first redraw (1.39 fF), a sweep of Xrg from 2.5 to 20 ohm and Xcc
+from 23 to 190 fF brought the spread at tt from 2.48 deg to no less than
+2.39 deg, and a larger Xrg made it worse at every Xcc. On the final
+drawing, the best pair of that sweep (Xrg = 4.45 ohm, Xcc = 96 fF) gave
+0.07 deg less at tt, 0.04 deg less at ff_cold, 0.01 deg less at ss_hot and
+0.35 deg more at ss_cold than the schematic values, and cost 0.13 dB of
+gain and some ratio error, so the schematic values stay. These sweeps were hand runs of the vgalay_spread
+deck on copies of the extracted netlist with the two devices edited,
+which are not kept in the tree.
+
+The table gives the vgalay_spread figure at 14.5 GHz (Section 4 of the
+forquad layout notes) on the layout and the schematic.
+
+==================================  ========  ========  ========  ========
+Figure (deg)                        tt        ss_cold   ss_hot    ff_cold
+==================================  ========  ========  ========  ========
+phase_spread_deg, layout            1.06      0.71      1.65      1.07
+phase_spread_deg, schematic         0.46      0.80      0.28      0.70
+==================================  ========  ========  ========  ========
+
+The schematic column has no wire loads. With the wire loads of Section 4
+the schematic read 0.23 deg at tt in vga_ac. The layout adds 0.6 deg at
+tt and 1.4 deg at ss_hot, almost all of it at the smallest current.
+
+7.3 In the macro
+----------------
+
+The macro configuration takes the extracted pair beside the extracted
+bias arrays and swap switch. The figures below come from one ps_ac run
+at each corner, with::
+
+    signoff sim signoff/forquad.toml ps_ac --corner C --samples 0
+
+The last column is the ss_hot run of the same bench with the VGA pair on
+its schematic and the estimated wire loads, as the forquad README gives
+it.
+
+==================================  ========  ========  ================
+Figure                              tt        ss_hot    ss_hot, before
+==================================  ========  ========  ================
+States                              64        64        64
+RMS phase error (deg)               0.40      0.42      0.36
+Largest phase error (deg)           0.77      0.89
+RMS gain error (dB)                 0.055     0.101     0.098
+Mean gain, 14.5 GHz (dB)            2.25      0.27      0.46
+Band spread of the mean gain (dB)   0.76      0.80      1.00
+Input return loss (dB)              22.2      23.1      23.1
+==================================  ========  ========  ================
+
+The extracted pair costs 0.06 deg of RMS phase error and 0.19 dB of mean
+gain at ss_hot. Every row of the specification that ps_ac gives holds at
+both corners.
