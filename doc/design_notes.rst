@@ -246,7 +246,7 @@ forquad design review, Section 4, with their cause and fix.
    * - The drawn VGA pair (an earlier netlist) gave a phase spread over the
        16 currents of 2.56 deg at tt and 3.34 deg at ss_hot on its
        extracted netlist, against 0.25 and 0.73 deg on the schematic
-       (``vgalay_spread`` in layout/fq_vga_pair.toml).
+       (``vgalay_spread`` of the VGA pair configuration).
      - About 1.4 fF from OUT to the steering emitter node, 1.14 fF of it the
        metal inside the eight output units. Removing that one capacitor in
        a hand-edited copy of the extracted netlist took tt back to 0.41 deg.

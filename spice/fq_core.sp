@@ -23,8 +23,15 @@ xbias  IREF CODEB0 CODEB1 CODEB2 CODEB3 CODEB4 CODEB5 CODEB6 CODEB7 MONEN
 xswap  IA IB IAC IBC SW SWB CTRLI CTRLQ CPI CPQ VCC GND  fq_swap
 xmux   CPI CPQ MONI MONIB MONQ MONQB MON VCC GND      fq_monmux
 
-* estimated wire loads between blocks; the nets of the VGA pair carry the
-* wiring of its extracted layout instead
+* estimated wire loads of the routes between blocks
+* The drawn cells carry their own wiring in their extracted netlists; these
+* are the routes outside them, which are not drawn yet.
+xwqi   QI   GND cparasitic c=15f    ; 60 um to each VGA input
+xwqq   QQ   GND cparasitic c=15f
+xwoi   OUTI GND cparasitic c=20f    ; VGA output across to its S2D
+xwoq   OUTQ GND cparasitic c=20f
 xwop   OUTP GND cparasitic c=25f    ; both quads joined at the balun
 xwon   OUTN GND cparasitic c=25f
+xwci   CTRLI GND cparasitic c=10f   ; swap outputs to the control cores
+xwcq   CTRLQ GND cparasitic c=10f
 .ends fq_core

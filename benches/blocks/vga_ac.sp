@@ -13,6 +13,14 @@ vccl  vccl 0 {vdd}
 xpair ini inq outi outq ctrli ctrlq ibvi ibvq vcc 0 fq_vga_pair
 xlc   ini inq outi outq vcc 0 fq_vga_lc
 
+* route loads as in the core
+xwqi  ini   0 cparasitic c=15f
+xwqq  inq   0 cparasitic c=15f
+xwoi  outi  0 cparasitic c=20f
+xwoq  outq  0 cparasitic c=20f
+xwci  ctrli 0 cparasitic c=10f
+xwcq  ctrlq 0 cparasitic c=10f
+
 * bias and control stand-ins for fq_bias and fq_swap
 ibvi   vccb ibvi 100u
 ibvq   vccb ibvq 100u

@@ -11,6 +11,8 @@ vccb  vccb 0 {vdd}
 * ------------------------------------------------------------------ device
 xpair ini inq outi outq ctrli ctrlq ibvi ibvq vcc 0 fq_vga_pair
 xlc   ini inq outi outq vcc 0 fq_vga_lc
+xwqi  ini   0 cparasitic c=15f
+xwqq  inq   0 cparasitic c=15f
 
 * Q path at rest, I path stepped from 100 to 105 uA with a 100 ps edge
 ibvi   vccb ibvi pwl(0 100u 20n 100u 20.1n 105u)

@@ -21,6 +21,12 @@ xqgen rfin ini inq 0 fq_qgen
 * ------------------------------------------------------------------ device
 xpair ini inq outi outq ctrli ctrlq ibvi ibvq vcc 0 fq_vga_pair
 xlc   ini inq outi outq vcc 0 fq_vga_lc
+xwqi  ini   0 cparasitic c=15f
+xwqq  inq   0 cparasitic c=15f
+xwoi  outi  0 cparasitic c=20f
+xwoq  outq  0 cparasitic c=20f
+xwci  ctrli 0 cparasitic c=10f
+xwcq  ctrlq 0 cparasitic c=10f
 
 * largest-gain state: I at cos 2.8125 deg, Q at sin 2.8125 deg
 ibvi   vccb ibvi 100u
