@@ -250,9 +250,13 @@ forquad design review, Section 4, with their cause and fix.
      - About 1.4 fF from OUT to the steering emitter node, 1.14 fF of it the
        metal inside the eight output units. Removing that one capacitor in
        a hand-edited copy of the extracted netlist took tt back to 0.41 deg.
-     - Not fixed yet. The series feedback has to be tuned with that
-       coupling in place, and the cell drawn again for the present netlist;
-       until then the VGA pair stays on the schematic in the macro benches.
+     - The cell was drawn again for the present netlist with the
+       steering units' emitter metal cut back from the collector pad, which
+       brought the coupling to 0.52 fF and the spread to 1.06 deg (tt) and
+       1.65 deg (ss_hot) on the extracted netlist. The series feedback
+       cannot cancel the rest, because the coupling gives a lead that grows
+       as the current falls. The forquad layout notes, Section 4, give the
+       attempts.
    * - With VDDL at 0 every control line of the core sat at 0 V, so all
        sixteen array devices and both swap paths were on.
      - The cross-coupled level shifter had only VDDL-driven pull-downs and
