@@ -203,8 +203,16 @@ from the block configurations under benches/blocks.
      - serious
      - R6's entry above is corrected here: warn=1 covers the operating point
        that each deck solves in op, dc or tran, not the states of an ac or
-       sp sweep. The check of every state is not built yet: a DC sweep of the 64 states through the logic, which starts each point from the last, is the planned bench.
-     - Not covered yet; pending row ``op_limits``. Until then warn=1 covers the first operating point of ps_ac and ps_stab, every state of ps_monitor and ps_settle, the -30 to 0 dBm transient of ps_p1db and the 64-state transient of ps_power.
+       sp sweep. ps_dc solves an operating point of each of the 64 states
+       with warn=1 and prints the supply power of each. It sets the decoded
+       controls at the level-shifter inputs. A dc sweep of the phase word
+       through the logic (Gray code, one pin moving at a time) lost its
+       operating point at the first logic transition, and one operating
+       point a state through the logic costs about 15 s, five times the
+       bench as it stands.
+     - Rows op_limits and op_limits_mismatch (64 states at every corner and
+       in the eight samples). The check through the logic stays open in
+       part (pending row ``op_limits``).
    * - L2
      - With VCC and IREF up and VDDL at 0 the level shifters have no
        pull-down, so every CODEB, SW, SWB, POL and POLB sat at 0 V: all
@@ -303,5 +311,23 @@ from the block configurations under benches/blocks.
      - 222 CPU-minutes for CI, one operating point of fq_top 1582 Newton
        iterations through dynamic gmin stepping.
      - serious
-     - Not fixed. The extracted bias arrays are simulated with their parallel fingers merged (1241 into 94 devices), which keeps an operating point near its schematic cost; the operating point itself still needs dynamic gmin stepping.
+     - Not fixed. The extracted bias arrays are simulated with their
+       parallel fingers merged (1241 into 94 devices), and the direct Newton
+       attempt is skipped (``noopiter``), which saved about a third of
+       ps_ac. Runs at tt found why direct Newton fails: the PSP devices are
+       evaluated at absurd voltages on nodes that only off devices reach,
+       and the matrix goes singular. Such nodes are the copy-array drains
+       of fq_bias while the monitor is off (they swing to hundreds of volts
+       in the first iterations), the nodes between the off switches of the
+       swap and monitor paths, and the stack nodes of the counter
+       flip-flops held in reset. fq_bias alone converges by direct Newton
+       in 76 iterations with those 18 drains given a nodeset at VCC, and
+       fq_core in about 80 with 44 nodes given. The logic does not, unless
+       every cell net is given, and those depend on the phase word. Each
+       held nodeset also costs a scan of every node on every iteration, so
+       the saving was small. Neither KLU nor spice3 gmin or source stepping
+       helped, and self-heating is not the cause.
      - Pending row ``ci_cost``, with the run times in the README, Section 5.
+       The circuit cure proposed is a defined level on those nodes: the
+       copy mirrors gated off with the monitor, and weak pulls on the nodes
+       between off switches.
