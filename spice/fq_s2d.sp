@@ -22,8 +22,12 @@ xrb1    IBT   base1 GND   rppd w=1u l=18.96u b=0 $ 5 kohm, keeps the RF off the 
 xrb2    IBT   base2 GND   rppd w=1u l=18.96u b=0 $ equal to xrb1 for equal base drops
 
 * -------- driven pair -------------------------------------------------------
-xq1     coll1 base1 emit1 GND npn13G2 Nx=2       $ 1.9 mA, near peak fT, 2.9 mA with swing
-xq2     coll2 base2 emit2 GND npn13G2 Nx=2       $ equal to xq1
+* Each side is two separate one-emitter units, not one Nx=2 device, because
+* the kit draws the area mismatch of each instance whatever its size.
+xq1a    coll1 base1 emit1 GND npn13G2 Nx=1       $ 1.9 mA on both units, near peak fT, 2.9 mA with swing
+xq1b    coll1 base1 emit1 GND npn13G2 Nx=1       $ second unit of the side
+xq2a    coll2 base2 emit2 GND npn13G2 Nx=1       $ equal to xq1a
+xq2b    coll2 base2 emit2 GND npn13G2 Nx=1       $ equal to xq1b
 xre1    emit1 tail  GND   rppd w=10u l=0.58u b=0 $ 22 ohm, 55 ohm a side with re and the emitter
 xre2    emit2 tail  GND   rppd w=10u l=0.58u b=0 $ equal to xre1
 xwc1    coll1 GND   cparasitic c=5f
