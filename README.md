@@ -79,9 +79,9 @@ make ac
 make test
 ```
 
-The sign-off run, which CI makes on every landing, is `signoff run` on each configuration in signoff/: fq_swap.toml and fq_bias.toml for the two drawn blocks (DRC, LVS, extraction and one row on the block alone), then forquad.toml for the macro. The macro configuration runs every bench at the corners tt, ss_cold, ss_hot and ff_cold, with eight fixed-seed mismatch samples at tt where the specification asks for them, simulates the swap switch and bias arrays from their extracted layouts, and holds each figure to the specification. The project needs the `signoff` command for this, as installed on the development machines. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending, which CI prints.
+The sign-off run, which CI makes on every landing, is `signoff run` on each configuration in signoff/: fq_bias.toml, fq_swap.toml and fq_vga_pair.toml for the three drawn blocks (DRC, LVS, extraction and one row on the block alone), then forquad.toml for the macro. The macro configuration runs every bench at the corners tt, ss_cold, ss_hot and ff_cold, with eight fixed-seed mismatch samples at tt where the specification asks for them, simulates the bias arrays, the swap switch and the VGA pair from their extracted layouts, and holds each figure to the specification. The project needs the `signoff` command for this, as installed on the development machines. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending, which CI prints.
 
-`make layout` draws the swap switch and the bias arrays from their scripts under layout/ (Magic, and KLayout for the bias block's two resistors), extracts them with `signoff extract` and merges the parallel fingers of each extracted netlist (scripts/merge_parallel.py) into the netlists that the macro benches simulate. Three records are too long for CI and are make targets: `make crossings` (block benches at the crossings of the ranges, tables in doc/crossings_tables.rst), `make mismatch30` (ps_ac at tt over 30 samples with the project's own seeds) and `make p1db-iref` (ps_p1db at ff_cold with IREF 10 % low and high).
+`make layout` draws the bias arrays, the swap switch and the VGA pair from their scripts under layout/ (Magic, and KLayout for the bias block's two resistors and the VGA's steering units), extracts them with `signoff extract` and merges the parallel fingers of each extracted netlist (scripts/merge_parallel.py) into the netlists that the macro benches simulate. Three records are too long for CI and are make targets: `make crossings` (block benches at the crossings of the ranges, tables in doc/crossings_tables.rst), `make mismatch30` (ps_ac at tt over 30 samples with the project's own seeds) and `make p1db-iref` (ps_p1db at ff_cold with IREF 10 % low and high).
 
 Python packages come from PyPI (numpy, scipy, pytest, matplotlib); ngspice, Yosys, Icarus Verilog, OpenROAD-flow-scripts and the IHP SG13G2 kit under PDK_ROOT must be installed.
 
@@ -96,7 +96,7 @@ The tree holds the following.
 | scripts/ | synthesis script, netlist writer for the logic, plot script, finger merge of extracted netlists, crossing tables |
 | layout/ | one drawing script per drawn block, layout plot script |
 | flow/ | OpenROAD flow settings and timing script for the logic |
-| benches/ | macro benches (ps_ac, ps_p1db, ps_stab, ps_monitor, ps_power) |
+| benches/ | macro benches (ps_ac, ps_p1db, ps_stab, ps_settle, ps_monitor, ps_power, ps_dc, ps_powerup) |
 | benches/blocks/ | block benches and their signoff configurations |
 | forquad/ | measurement code that turns ngspice output into figures |
 | tests/ | known-answer tests, test cases and planted faults |
