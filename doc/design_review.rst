@@ -292,9 +292,16 @@ from the block configurations under benches/blocks.
        cap_cmim from the steering emitters to CTRLx, so the output base
        follows the emitter by the share that cancels the phase of the
        current split.
-     - ``vga_ac`` at the four corners: phase spread at 14.5 GHz 0.23 deg
-       (tt), 0.59 (ss_cold), 0.69 (ss_hot), 0.59 (ff_cold), against 1.12,
-       1.02, 1.57 and 0.69 deg before. The 0.5 deg aim is met at tt only.
+     - ``vga_ac`` at the four corners on the schematic: phase spread at
+       14.5 GHz 0.23 deg (tt), 0.59 (ss_cold), 0.69 (ss_hot), 0.59
+       (ff_cold), against 1.12, 1.02, 1.57 and 0.69 deg before. On the
+       drawn pair (row vga_phase_spread of the VGA pair configuration, at
+       most 2 deg) it reads 1.06, 0.71, 1.65 and 1.07 deg, because 0.52 fF
+       from OUT to the steering emitters remains, 0.35 fF of it inside the
+       kit's transistor cells; the coupling gives a lead that grows as the
+       control current falls, which series feedback cannot cancel. The
+       0.5 deg aim is missed on the drawn pair. ps_ac with the drawn pair
+       gave an RMS phase error of 0.40 deg (tt) and 0.42 deg (ss_hot).
    * - L8
      - mu 1.00005 at 0.1 GHz, where RFOUT sees only its DC block.
      - minor
