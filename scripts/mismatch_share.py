@@ -128,6 +128,28 @@ def qgen_states(folder):
     return compose(gain_i, gain_q)
 
 
+def s2d_states(folder):
+    """Output path alone: each path's gain in either polarity, ideal weights."""
+    names = ["g%s%s_%d" % (path, part, index) for path in "iq" for part in ("re", "im")
+             for index in range(2 * FREQUENCIES)]
+    found = _values(folder, names)
+
+    def gain(path):
+        values = [found["g%sre_%d" % (path, index)] + 1j * found["g%sim_%d" % (path, index)]
+                  for index in range(2 * FREQUENCIES)]
+        return np.array(values).reshape(2, FREQUENCIES)
+
+    gain_i, gain_q = gain("i"), gain("q")
+    cosine, sine = _ideal_entries()
+    states = np.empty((STATES, FREQUENCIES), dtype=complex)
+    for state in range(STATES):
+        code, swap, poli, polq = control.decode(state)
+        entry = 8 * swap + code
+        # the measured gains carry the polarity inversion themselves
+        states[state] = cosine[entry] * gain_i[poli] + 1j * sine[entry] * gain_q[polq]
+    return states
+
+
 READERS = {
     "path": path_states,
     "bias": bias_states,
@@ -137,12 +159,16 @@ READERS = {
     "vgaangle": lambda folder: vga_states(folder, "v", "angle"),
     "vgasplit": vga_split_states,
     "qgen": qgen_states,
+    "s2d": s2d_states,
 }
 
 
 def sample_folders(run, bench):
+    """Sample folders of a mismatch run, or the one folder of a run without."""
     pattern = os.path.join(run, "spec", bench, "*_sample_*")
     folders = sorted(glob.glob(pattern))
+    if not folders:
+        folders = sorted(glob.glob(os.path.join(run, "spec", bench, "tt")))
     if not folders:
         raise MeasurementError("no samples under %s" % pattern)
     return folders
@@ -159,18 +185,27 @@ def summary(rms):
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("parts", nargs="+",
-                        help="KIND:RUN:BENCH, KIND one of %s; several parts add sample by sample"
+                        help="KIND:RUN:BENCH[:NOMINAL], KIND one of %s; several parts add sample "
+                        "by sample; the errors of the run NOMINAL without mismatch are taken off"
                         % ", ".join(sorted(READERS)))
     parser.add_argument("--each", action="store_true", help="print every sample")
     options = parser.parse_args(argv)
 
     sets = []
     for part in options.parts:
-        kind, run, bench = part.split(":")
-        if kind not in READERS:
-            raise MeasurementError("unknown kind %s" % kind)
+        fields = part.split(":")
+        if len(fields) not in (3, 4) or fields[0] not in READERS:
+            raise MeasurementError("cannot read part %s" % part)
+        kind, run, bench = fields[:3]
         folders = sample_folders(run, bench)
-        sets.append([errors_deg(READERS[kind](folder)) for folder in folders])
+        errors = [errors_deg(READERS[kind](folder)) for folder in folders]
+        if len(fields) == 4:
+            nominal = sample_folders(fields[3], bench)
+            if len(nominal) != 1:
+                raise MeasurementError("%s is a mismatch run" % fields[3])
+            reference = errors_deg(READERS[kind](nominal[0]))
+            errors = [error - reference for error in errors]
+        sets.append(errors)
     count = min(len(errors) for errors in sets)
     if any(len(errors) != count for errors in sets):
         print("note: parts have unequal sample counts, %d used" % count)
@@ -185,6 +220,8 @@ def main(argv):
     print("rms_phase_sigma_deg = %.3f" % spread)
     print("rms_phase_mean_3sigma_deg = %.3f" % bound)
     print("rms_phase_max_deg = %.3f" % largest)
+    # mean squares of independent blocks add, so shares are compared in deg^2
+    print("rms_phase_mean_square_deg2 = %.3f" % float(np.mean(np.square(rms))))
     return 0
 
 

@@ -80,12 +80,38 @@ while j < 16
   let idump = 0
   let ioutq = 0
   let idumpq = 0
-  foreach u 1 2 3 4 5 6 7 8
-    let iout = iout + {$plo}.@q.xpair.xqouti$u.qnpn13g2[ic]
-    let idump = idump + {$plo}.@q.xpair.xqdumpi$u.qnpn13g2[ic]
-    let ioutq = ioutq + {$plo}.@q.xpair.xqoutq$u.qnpn13g2[ic]
-    let idumpq = idumpq + {$plo}.@q.xpair.xqdumpq$u.qnpn13g2[ic]
-  end
+  let iout = iout + {$plo}.@q.xpair.xqouti1.qnpn13g2[ic]
+  let iout = iout + {$plo}.@q.xpair.xqouti2.qnpn13g2[ic]
+  let iout = iout + {$plo}.@q.xpair.xqouti3.qnpn13g2[ic]
+  let iout = iout + {$plo}.@q.xpair.xqouti4.qnpn13g2[ic]
+  let iout = iout + {$plo}.@q.xpair.xqouti5.qnpn13g2[ic]
+  let iout = iout + {$plo}.@q.xpair.xqouti6.qnpn13g2[ic]
+  let iout = iout + {$plo}.@q.xpair.xqouti7.qnpn13g2[ic]
+  let iout = iout + {$plo}.@q.xpair.xqouti8.qnpn13g2[ic]
+  let idump = idump + {$plo}.@q.xpair.xqdumpi1.qnpn13g2[ic]
+  let idump = idump + {$plo}.@q.xpair.xqdumpi2.qnpn13g2[ic]
+  let idump = idump + {$plo}.@q.xpair.xqdumpi3.qnpn13g2[ic]
+  let idump = idump + {$plo}.@q.xpair.xqdumpi4.qnpn13g2[ic]
+  let idump = idump + {$plo}.@q.xpair.xqdumpi5.qnpn13g2[ic]
+  let idump = idump + {$plo}.@q.xpair.xqdumpi6.qnpn13g2[ic]
+  let idump = idump + {$plo}.@q.xpair.xqdumpi7.qnpn13g2[ic]
+  let idump = idump + {$plo}.@q.xpair.xqdumpi8.qnpn13g2[ic]
+  let ioutq = ioutq + {$plo}.@q.xpair.xqoutq1.qnpn13g2[ic]
+  let ioutq = ioutq + {$plo}.@q.xpair.xqoutq2.qnpn13g2[ic]
+  let ioutq = ioutq + {$plo}.@q.xpair.xqoutq3.qnpn13g2[ic]
+  let ioutq = ioutq + {$plo}.@q.xpair.xqoutq4.qnpn13g2[ic]
+  let ioutq = ioutq + {$plo}.@q.xpair.xqoutq5.qnpn13g2[ic]
+  let ioutq = ioutq + {$plo}.@q.xpair.xqoutq6.qnpn13g2[ic]
+  let ioutq = ioutq + {$plo}.@q.xpair.xqoutq7.qnpn13g2[ic]
+  let ioutq = ioutq + {$plo}.@q.xpair.xqoutq8.qnpn13g2[ic]
+  let idumpq = idumpq + {$plo}.@q.xpair.xqdumpq1.qnpn13g2[ic]
+  let idumpq = idumpq + {$plo}.@q.xpair.xqdumpq2.qnpn13g2[ic]
+  let idumpq = idumpq + {$plo}.@q.xpair.xqdumpq3.qnpn13g2[ic]
+  let idumpq = idumpq + {$plo}.@q.xpair.xqdumpq4.qnpn13g2[ic]
+  let idumpq = idumpq + {$plo}.@q.xpair.xqdumpq5.qnpn13g2[ic]
+  let idumpq = idumpq + {$plo}.@q.xpair.xqdumpq6.qnpn13g2[ic]
+  let idumpq = idumpq + {$plo}.@q.xpair.xqdumpq7.qnpn13g2[ic]
+  let idumpq = idumpq + {$plo}.@q.xpair.xqdumpq8.qnpn13g2[ic]
   let value = iout / (iout + idump)
   echo "alphai_$&j = $&value"
   let value = ioutq / (ioutq + idumpq)
