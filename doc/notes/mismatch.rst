@@ -25,8 +25,8 @@ phase error with mismatch comes from.
        of W L, and mobility of 0.4 % um (PMOS). The arrays of ``fq_bias``
        (L = 4 um, up to 400 um wide) are far below the HBT figures.
    * - rppd
-     - Sheet resistance, width and length, each a fraction of a percent for
-       the sizes used.
+     - Sheet resistance (1.5 % in the model card), width and length (10 nm
+       each).
    * - cap_cmim
      - 1 % um over the square root of the area.
 
@@ -188,8 +188,8 @@ because the kit draws 10 % of area for each instance:
   of mm_vga shows 5.5 % (I) and 7.4 % (Q). An error e of the ratio moves
   the path gain by (1 - alpha) e, most at the small codes.
 * The eight output units load the tuned VGA load with their collector
-  junctions (about 2.5 fF each), and their area errors move the tank by
-  0.7 fF in sigma. The Q over I phase at full scale has a sigma of 1.1 deg.
+  junctions (about 2.5 fF each at zero bias), and their area errors move
+  the tank by about 0.7 fF in sigma (estimate). The Q over I phase at full scale has a sigma of 1.1 deg.
 
 4. Sizes
 ========
@@ -230,10 +230,11 @@ counts.
      -
 
 Twice the output units halve the split term but add their junction
-capacitance and its spread to the tank, so the phase term grows. In the VGA
-the dump and D1, D2 units are off the RF path: doubling only those (with
-D2 twice D1 to keep the translinear ratio) cuts the split variance by a
-quarter, the output units by half again.
+capacitance and its spread to the tank, so the phase term grows. The dump,
+D1 and D2 units are off the RF path. With 16 dump units and D2 at 32 units
+against 16 for D1, which keeps the translinear ratio, the split sigma falls
+from 6.1 % to 5.3 % by hand and the tank is not touched. Doubling all four
+groups gives 4.3 %.
 
 The mean plus three sigma of the macro is predicted from the path run by
 taking off the share that each change removes and scaling the path's
