@@ -271,7 +271,59 @@ schematic)::
 
     signoff sim signoff/forquad.toml ps_ac --corner tt --samples 8 -j 2 --out build/sim/mm_ps_ac8
 
-MACRO_TABLE
+The table gives each sample's figures. The run without mismatch gives
+0.381 deg (mm_path 0.386 deg on the same circuit with ideal bias).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 27 27 26
+
+   * - Sample
+     - rms_phase_error_deg
+     - max_phase_error_deg
+     - rms_gain_error_db
+   * - 1
+     - 1.025
+     - 1.733
+     - 0.142
+   * - 2
+     - 1.721
+     - 2.623
+     - 0.228
+   * - 3
+     - 1.005
+     - 1.646
+     - 0.123
+   * - 4
+     - 2.634
+     - 4.130
+     - 0.214
+   * - 5
+     - 1.284
+     - 2.444
+     - 0.229
+   * - 6
+     - 1.645
+     - 2.820
+     - 0.195
+   * - 7
+     - 0.989
+     - 1.646
+     - 0.082
+   * - 8
+     - 0.740
+     - 1.287
+     - 0.072
+
+Over the eight samples the RMS phase error has a mean of 1.38 deg and a
+sigma of 0.61 deg, so the mean plus three sigma is 3.21 deg, and 64 states
+are in order in every sample. The RF path bench predicted a mean of 1.19 deg
+and a sigma of 0.58 deg over 30 samples. With eight samples the sigma is
+known to about 25 %, so the two agree. The row rms_phase_error_mismatch
+(at most 5 deg, every sample) holds with 2.63 deg, but the mean plus three
+sigma of the circuit as drawn is at or just above 3 deg, which is why the
+sizes of Section 4 are proposed. The 30-sample record (make mismatch30) was
+not run.
 
 6. Design failures
 ==================
