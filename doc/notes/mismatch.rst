@@ -257,9 +257,21 @@ mean square. The bias block adds 0.002 deg^2.
    * - S2D pair of four units and VGA core doubled
      - 0.84
      - 2.03
+   * - S2D pair of four units, run (mm_path on the copy)
+     - 0.83
+     - 2.07
 
-The S2D change alone leaves 0.6 deg of margin under 3 deg and touches no
-other block. The arrays of ``fq_bias`` and the switches of ``fq_swap`` keep
+The S2D change was also run on the whole RF path (mm_path on the copy, 30
+samples, seed 20261221, schematic). It gives a mean of 0.81 deg, a sigma of
+0.42 deg and a mean plus three sigma of 2.07 deg (largest 2.29 deg, 0.387 deg
+without mismatch), better than predicted, because the S2D input also loads
+the VGA tank. With the bias block added sample by sample the figures stay
+the same (2.07 deg). The S2D change alone therefore leaves about 0.9 deg of
+margin under 3 deg and touches no other block. Its cost is twice the emitter
+area of the pair, so more base and collector capacitance at the VGA output
+and a lower current density, which the S2D and VGA load must be re-centred
+for. The copy's S2D gain at 14.5 GHz was 0.3 dB higher and its phase 4.6 deg
+later than the original's (mm_s2d without mismatch). The arrays of ``fq_bias`` and the switches of ``fq_swap`` keep
 their sizes, headroom and power, since no size of theirs moves the result.
 
 5. Macro run
@@ -345,8 +357,8 @@ The table lists the failures met in this work with their cause and fix.
        VGA steering split rests on 8 output and 8 dump units (0.60 deg^2,
        with 0.20 deg^2 more from the output units on the tank).
      - Not applied. Proposed: the S2D pair as four Nx = 1 instances a side
-       with the emitter rppd raised by 7 ohm (trial 0.09 deg^2, predicted
-       2.37 deg), and if more margin is wanted the VGA dump, D1 and D2
+       with the emitter rppd raised by 7 ohm (trial 0.09 deg^2; RF path
+       2.07 deg on the copy), and if more margin is wanted the VGA dump, D1 and D2
        units doubled (Section 4).
    * - The first mm_vga run voided all 30 samples with "no such device or
        model name".
