@@ -158,6 +158,10 @@ mismatch adds, worst of the three frequencies, over 30 samples at tt
      - 0.076
      - 0.002
 
+The three rows under the VGA pair are views of the same runs, magnitude
+and phase of the RF gain taken apart and the DC split put in place of the
+gain, so they do not add up to the pair's share.
+
 Without mismatch the RF path has 0.386 deg at tt (mm_path), the VGA pair
 alone 0.364 deg and the bias block alone 0.004 deg. The RF path with
 mismatch, nominal errors included, gives a mean of 1.19 deg, a sigma of
@@ -189,7 +193,8 @@ because the kit draws 10 % of area for each instance:
   the path gain by (1 - alpha) e, most at the small codes.
 * The eight output units load the tuned VGA load with their collector
   junctions (about 2.5 fF each at zero bias), and their area errors move
-  the tank by about 0.7 fF in sigma (estimate). The Q over I phase at full scale has a sigma of 1.1 deg.
+  the tank by about 0.7 fF in sigma (estimate). The Q over I phase at full
+  scale has a sigma of 1.1 deg.
 
 4. Sizes
 ========
