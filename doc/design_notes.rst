@@ -267,3 +267,11 @@ forquad design review, Section 4, with their cause and fix.
        (``bias_lshift``), because the make edge now comes from a mirror
        with a few microamps of reference current; a state change still
        completes well inside a beam-switching interval.
+   * - ps_ac with mismatch at tt reached a mean plus three sigma of
+       3.21 deg over the eight samples (worst 2.63 deg), against the 3 deg
+       aimed at.
+     - The kit's HBT mismatch is an area error of each instance that does
+       not fall with Nx, and the S2D pair was one Nx = 2 device a side.
+     - Two separate Nx = 1 units a side; the S2D share fell from 0.68 to
+       0.30 deg^2 (mm_s2d, 30 samples). The forquad mismatch notes give the
+       shares and the larger changes proposed.

@@ -312,8 +312,20 @@ from the block configurations under benches/blocks.
      - Phase error with mismatch 2.57 deg worst of eight samples, 3.65 deg
        in another draw.
      - serious
-     - The VGA pair was rebuilt from matched unit devices (pin diode, I0v sink, mirror references, input transistors, core diodes and steering pair), with the input current from a mirror (L4), which removes the 47 mV difference that turned a millivolt of mismatch into 1.5 % of input current.
-     - Row rms_phase_error_mismatch over CI's eight samples. The 30-sample record (``make mismatch30``) was not run yet; pending row ``mismatch_30``.
+     - The VGA pair was rebuilt from matched unit devices (pin diode, I0v
+       sink, mirror references, input transistors, core diodes and steering
+       pair), with the input current from a mirror (L4). Block runs with
+       mismatch in one block at a time (the forquad mismatch notes) showed
+       that the kit draws a 10 % area error for each HBT instance whatever
+       its size, so the error sits in the HBTs: the S2D pair (0.68 deg^2 of
+       the 1.65 deg^2 of the RF path) and the VGA steering split and output
+       units (0.77 deg^2), against 0.002 deg^2 for the bias arrays and swap
+       switch. Each S2D side is now two separate units (share 0.30 deg^2).
+     - Row rms_phase_error_mismatch over CI's eight samples. Before the S2D
+       change those samples gave 1.38 deg mean and 0.61 deg sigma in ps_ac
+       at tt (mean plus three sigma 3.21 deg, worst 2.63 deg); after it the
+       RF path is predicted at about 2.6 deg. The 30-sample record
+       (``make mismatch30``) was not run; pending row ``mismatch_30``.
    * - L10
      - 222 CPU-minutes for CI, one operating point of fq_top 1582 Newton
        iterations through dynamic gmin stepping.

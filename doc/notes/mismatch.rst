@@ -279,6 +279,18 @@ for. The copy's S2D gain at 14.5 GHz was 0.3 dB higher and its phase 4.6 deg
 later than the original's (mm_s2d without mismatch). The arrays of ``fq_bias`` and the switches of ``fq_swap`` keep
 their sizes, headroom and power, since no size of theirs moves the result.
 
+The change applied to ``fq_s2d`` is the smaller one: each side of the pair
+is two separate Nx = 1 units, the same emitter area as the one Nx = 2
+device it replaces, so the current density, the capacitances and the
+emitter resistance stay where they were (``fq_s2d_ac`` and ``fq_s2d_swing``
+at tt and ss_hot agree with the Nx = 2 pair within 0.01 dB and 0.1 deg). It
+halves the area variance of each side. mm_s2d on it (30 samples, seed
+20261221, schematic) gives a mean of 0.48 deg, a sigma of 0.27 deg and a
+share of 0.30 deg^2 against 0.68 deg^2, so the RF path is predicted at
+1.35 deg^2 and a mean plus three sigma of about 2.6 deg. The four-unit pair
+and the VGA changes stay proposals, because both need the S2D input and the
+VGA load re-centred, and the VGA units are drawn.
+
 5. Macro run
 ============
 
