@@ -35,7 +35,7 @@ The macro ports are listed below.
 
 ## 2. Results
 
-The circuit was repaired after the review of the first circuit (the forquad design review, Section 4): the coils have a DC resistance of their own, every bias drop is an rppd, the VGA input current is mirrored, the VGA has its series-feedback phase compensation and a wider damped load, the quads have room for 0 dBm of overdrive, RFOUT has a bleed resistor, and the swap switch and bias arrays are drawn and simulated from their extracted layouts. The VGA pair is still simulated on the schematic with estimated wire loads. The complex-gain model is not built.
+The circuit was repaired after the review of the first circuit (the forquad design review, Section 4): the coils have a DC resistance of their own, every bias drop is an rppd, the VGA input current is mirrored, the VGA has its series-feedback phase compensation and a wider damped load, the quads have room for 0 dBm of overdrive, RFOUT has a bleed resistor, the level shifters hold a defined state without VDDL, each S2D side is two separate HBT units for matching, and the bias arrays, the swap switch and the VGA pair are drawn and simulated from their extracted layouts, with estimated loads for the routes between blocks. The complex-gain model is not built.
 
 The whole sign-off run was not completed on this circuit during its development: one operating point of the macro takes 10 to 20 s and the long benches solve 64 of them, so a full run takes more than an hour on eight cores (Section 5). The table therefore gives the figures of the development runs named under it, each on the circuit of this commit unless it says otherwise, and the sign-off run of this commit, which CI makes, gives every row at every corner.
 
