@@ -37,38 +37,49 @@ The macro ports are listed below.
 
 The circuit was repaired after the review of the first circuit (the forquad design review, Section 4): the coils have a DC resistance of their own, every bias drop is an rppd, the VGA input current is mirrored, the VGA has its series-feedback phase compensation and a wider damped load, the quads have room for 0 dBm of overdrive, RFOUT has a bleed resistor, the level shifters hold a defined state without VDDL, each S2D side is two separate HBT units for matching, and the bias arrays, the swap switch and the VGA pair are drawn and simulated from their extracted layouts, with estimated loads for the routes between blocks. The complex-gain model is not built.
 
-The whole sign-off run was not completed on this circuit during its development: one operating point of the macro takes 10 to 20 s and the long benches solve 64 of them, so a full run takes more than an hour on eight cores (Section 5). The table therefore gives the figures of the development runs named under it, each on the circuit of this commit unless it says otherwise, and the sign-off run of this commit, which CI makes, gives every row at every corner.
+The figures below come from the whole sign-off run of commit e05dd1b on a clean clone with an empty HOME (`.ci/run`, 2026-12-21). The bias arrays, the swap switch and the VGA pair are their extracted layouts (wiring capacitance, parallel fingers merged); the quadrature generator, the S2D stages, the balun, the monitor mux, the level shifters and the logic cells are their SPICE netlists with estimated route loads. signoff prints "met on the schematic" for a macro row because not every block is drawn.
 
-The table gives each row of the specification with the development run that gave its figure. The VGA and crossing figures are block runs; every other figure is from the macro.
-
-| Row | Limit | Figure | Where | Source and run |
+| Row | Limit | Worst figure | Where | Range over corners |
 |---|---|---|---|---|
-| mean_gain at 14.5 GHz | at least -3 dB | +0.46 dB | ss_hot | schematic with swap and bias extracted, ps_ac ss_hot |
-| band spread of the mean gain (review target) | at most 2 dB | 1.00 dB | ss_hot | same run |
-| rms_phase_error, 13.5 to 15.5 GHz | at most 5 deg | 0.36 deg | ss_hot | same run |
-| rms_gain_error | at most 1.2 dB | 0.098 dB | ss_hot | same run |
-| input_return_loss | at least 10 dB | 23.1 dB | ss_hot | same run |
-| main_states | 64 | 64 | ss_hot | same run |
-| input_p1db, highest-gain state | at least -10 dBm | -6.49 dBm | ff_cold (tt -5.24, ss_cold -4.95, ss_hot -4.45) | ps_p1db at the four corners, no limit warning up to the 0 dBm step |
-| input_p1db_stretch | at least -6 dBm | -6.49 dBm, missed | ff_cold | same runs |
-| stability, mu from 0.1 to 50 GHz | at least 1 | 1.058 at 0.1 GHz | ff_cold | ps_stab ff_cold |
-| settle_ringing (project row) | at most -40 dB | -62.4 dB | ss_hot | ps_settle ss_hot |
-| monitor_error | at most 3 % | 0.12 % | tt | ps_monitor tt, with the VGA pair of the first repair (before its final unit counts) |
-| VGA gain at Imax, 14.5 GHz (block) | | 7.95 to 8.76 dB | four corners | vga_ac, schematic |
-| VGA phase spread over 16 currents (block) | aim 0.5 deg | 0.23 to 0.69 deg | tt to ss_hot | vga_ac, schematic |
-| VGA input resistance (block) | 47 to 53 ohm | 48.2 to 51.9 ohm | ff_cold, ss_cold | vga_ac, schematic |
-| VGA input current (block) | at least 1.3 mA | 1.46 mA | ff_cold | vga_ac, schematic |
-| array_weight_error (fq_bias row) | at most 0.5 % FS | 0.236 % FS | ff_cold | signoff run signoff/fq_bias.toml, extracted |
-| swap_loss (fq_swap row) | at most 0.1 % | 2.5e-4 % | ss_hot | signoff run signoff/fq_swap.toml, extracted |
+| main_states (tt, and every corner) | 64 states | 64 | every corner | 64 |
+| rms_phase_error, 13.5 to 15.5 GHz | at most 5 deg | 0.83 deg | ff_cold | 0.54 to 0.83 deg |
+| rms_phase_error_mismatch, 8 samples at tt | at most 5 deg | 2.48 deg | sample 3 | 0.66 to 2.48 deg |
+| rms_phase_error_stretch | at most 3 deg | 0.83 deg | ff_cold | met |
+| rms_gain_error | at most 1.2 dB | 0.12 dB | ss_cold | 0.079 to 0.12 dB |
+| mean_gain at 14.5 GHz | at least -3 dB | +0.16 dB | ss_hot | 0.16 to 3.91 dB |
+| band spread of the mean gain (review target, ps_ac) | at most 2 dB | 1.57 dB | ss_hot | 0.60 to 1.57 dB |
+| input_return_loss | at least 10 dB | 21.4 dB | ff_cold | 21.4 to 23.3 dB |
+| input_p1db, highest-gain state | at least -10 dBm | -6.70 dBm | ff_cold | -6.70 to -4.15 dBm |
+| input_p1db_stretch | at least -6 dBm | -6.70 dBm, missed | ff_cold | listed in signoff/pending |
+| stability, mu from 0.1 to 50 GHz | at least 1 | 1.047 at 0.1 GHz | ss_hot | 1.047 to 1.058 |
+| monitor_error | at most 3 % | 0.23 % | ss_hot | 0.10 to 0.23 % |
+| monitor_error_mismatch, 8 samples | at most 3 % | 0.85 % | sample 5 | 0.30 to 0.85 % |
+| supply_power, worst state | at most 40 mW | 35.7 mW | tt | |
+| settle_ringing (project row) | at most -40 dB | -61.7 dB | ss_hot | -67.7 to -61.7 dB |
+| op_limits, op_limits_mismatch (project rows) | 64 states | 64 | every corner and sample | no limit warning |
+| powerup_ctrl_off (project row) | at most 1 uA | 0.00075 uA | ss_hot | |
+| powerup_lines_defined, powerup_state_reached (project rows) | 11 lines, 1 | 11, 1 | every corner | |
+| ctrl_bench, ctrl_reset, ctrl_route | 0 | 0 | | |
+| ctrl_setup_slack, ctrl_hold_slack | at least 0 ns | 57.99 ns, 0.168 ns | | |
+| model_agreement | at most 0.5 deg | not built | | listed in signoff/pending |
 
-The rows rms_phase_error_mismatch, monitor_error_mismatch and supply_power, the logic rows and the planted faults were not rerun on this circuit during its development; the sign-off run of this commit gives them. The macro runs were made with `signoff sim signoff/forquad.toml BENCH --corner C --samples 0 --out FOLDER` on this commit's circuit on 2026-12-21. The plots below are from the ps_ac run at ss_hot, the corner of least gain, and the layout plots from the drawing scripts.
+The drawn blocks end SIGNOFF PASS in the same run, each with its own row on the extracted cell.
+
+| Configuration | Row | Limit | Figure |
+|---|---|---|---|
+| fq_bias | array_weight_error | at most 0.5 % FS | 0.236 % FS (ff_cold); the planted fault bias_width_typo is caught |
+| fq_swap | swap_loss | at most 0.1 % | 2.5e-4 % (ss_hot) |
+| fq_vga_pair | vga_phase_spread, 16 currents at 14.5 GHz | at most 2 deg | 0.71 to 1.65 deg (ss_hot) |
+
+Block figures of the designers' benches (schematic unless said) are in doc/notes/vga.rst and doc/notes/layout.rst, the crossing runs in doc/crossings.rst, and the mismatch shares of each block in doc/notes/mismatch.rst. The plots below are from a development ps_ac run at ss_hot, the corner of least gain, on the circuit before the VGA pair was drawn, and the layout plots from the drawing scripts.
 
 ![64 states at ss_hot](doc/plots/ps_ac_states_ss_hot.png)
 ![band figures at ss_hot](doc/plots/ps_ac_band_ss_hot.png)
 ![swap switch layout](doc/plots/layout_fq_swap.png)
 ![bias arrays layout](doc/plots/layout_fq_bias.png)
+![VGA pair layout](doc/plots/layout_fq_vga_pair.png)
 
-Open items of the specification stand in signoff/pending, which CI prints: the model, the drawn VGA pair and the extracted core, the second planted circuit fault, the macro crossing cases, the limit check of every state, the power-up state without VDDL, the 30-sample mismatch record, the CI cost, the test-mode transient through the logic, and the datasheet with the tester procedure. The forquad design review and the forquad design notes, both in doc/, give the findings against the plan and the first circuit with the runs that cover them, and each design failure met so far with its cause and fix. The crossing runs are in doc/crossings.rst.
+Open items of the specification stand in signoff/pending, which CI prints: the model, the second planted circuit fault, the limit check of every state through the logic (ps_dc sets the decoded controls at the level-shifter inputs), the 30-sample mismatch record, the CI cost, the input P1dB stretch row at ff_cold, the test-mode transient through the logic, and the datasheet with the tester procedure. The forquad design review and the forquad design notes, both in doc/, give the findings against the plan and the first circuit with the runs that cover them, and each design failure met so far with its cause and fix. The crossing runs are in doc/crossings.rst.
 
 ## 3. Use
 
