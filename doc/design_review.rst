@@ -324,8 +324,12 @@ from the block configurations under benches/blocks.
      - Row rms_phase_error_mismatch over CI's eight samples. Before the S2D
        change those samples gave 1.38 deg mean and 0.61 deg sigma in ps_ac
        at tt (mean plus three sigma 3.21 deg, worst 2.63 deg); after it the
-       RF path is predicted at about 2.6 deg. The 30-sample record
-       (``make mismatch30``) was not run; pending row ``mismatch_30``.
+       RF path was predicted at about 2.6 deg. The sign-off run of commit
+       e05dd1b, with the VGA pair extracted, gave 0.66 to 2.48 deg over the
+       eight samples (mean 1.35 deg, sigma 0.58 deg, mean plus three sigma
+       3.08 deg), so the aim is not shown met. The 30-sample record
+       (``make mismatch30``) was not completed; pending row
+       ``mismatch_30``.
    * - L10
      - 222 CPU-minutes for CI, one operating point of fq_top 1582 Newton
        iterations through dynamic gmin stepping.
