@@ -116,15 +116,19 @@ The tree holds the following.
 
 ## 5. Run time
 
-The last whole CI run on a clean clone, of commit 4793016 before the repairs, took 2442 s on 8 cores and 222 CPU-minutes. The repairs made each operating point of the macro slower: the VGA pair now holds its devices as matched units (232 instances against 50), and the extracted bias arrays and swap switch add their wiring capacitance. The development runs of this circuit, each one ngspice thread on a machine that was running eight to twelve simulations at once, took the times below, so a whole sign-off run needs roughly 400 to 500 CPU-minutes, about an hour on 8 cores and far more than the 30 minutes that CI aims at. The cause is the operating point itself, which still needs dynamic gmin stepping (about 1500 Newton iterations); it stays open in signoff/pending (ci_cost). The long benches are given 90 minutes a run in signoff/forquad.toml, because a loaded machine took ps_p1db past the 30 minutes that a run gets by default.
+The last whole CI run on a clean clone, of commit e05dd1b, took 5895 s wall on 8 cores and ended SIGNOFF OPEN with every drawn block at SIGNOFF PASS. For about 75 minutes of it a five-job ps_ac run with mismatch shared the machine (load average near 13), so the figures below overstate what an idle machine needs. The CI run before the VGA pair was drawn took 4979 s. Each run's wall time is taken from its run folder; the CPU total is an estimate from those times and the load, about 400 CPU-minutes, against the 100 CPU-minutes and 30 minutes that CI aims at. The cause is the operating point of the macro, which needs dynamic gmin stepping (about 800 Newton iterations at tt); the forquad design review, Section 4, L10, gives what was measured, and the item stays open in signoff/pending (ci_cost). The long benches are given 90 minutes a run in signoff/forquad.toml.
 
-| Bench | Runs in CI | Time of one run here | What one run does |
+| Bench | Runs in CI | Wall time of one run, loaded | What one run does |
 |---|---|---|---|
-| ps_ac | 4 corners + 8 mismatch samples | 24 to 30 min | 64 operating points through the logic, 9 frequencies each |
-| ps_stab | 4 corners | 20 min (ff_cold) | 64 operating points at the level-shifter inputs, S-parameters at 250 frequencies |
-| ps_p1db | 4 corners | 25 to 35 min | 64-state search at 14.5 GHz, then a 16.5 ns stepped transient |
-| ps_settle | 4 corners | 21 min (ss_hot) | 16 states, a 3 ns transient after a kick at RFIN |
-| ps_monitor | 4 corners + 8 mismatch samples | 1.5 to 2.5 min | 16 operating points in test mode |
-| ps_power | tt | not rerun | 12.8 us transient through the 64 states with the logic |
-| fq_bias configuration | once | 4.3 to 5.7 min on 2 cores | DRC, LVS, extraction, the weight bench at four corners and the planted width fault |
-| fq_swap configuration | once | 40 s on 2 cores | DRC, LVS, extraction and the loss bench at three corners |
+| ps_ac | 4 corners + 8 mismatch samples | 17 to 36 min | 64 operating points through the logic, 9 frequencies each |
+| ps_p1db | 4 corners | 19 to 31 min | 64-state search at 14.5 GHz, then a 16.5 ns stepped transient |
+| ps_settle | 4 corners | 15 to 18 min | 16 states, a 3 ns transient after a kick at RFIN |
+| ps_stab | 4 corners | 11 to 19 min | 64 operating points at the level-shifter inputs, S-parameters at 250 frequencies |
+| ps_dc | 4 corners + 8 mismatch samples | 5 to 12 min | 64 operating points with the kit's limit check, supply power of each |
+| ps_power | tt | 21 min | 12.8 us transient through the 64 states with the logic |
+| ps_monitor | 4 corners + 8 mismatch samples | 2 to 5 min | 16 operating points in test mode |
+| ps_powerup | 4 corners | under 1 min | 900 ns transient, VDDL held at 0 and then ramped |
+| planted faults of the macro | ps_ac at tt, logic bench | 13 min | quadrature outputs exchanged; swap bit slipped in the RTL |
+| fq_bias configuration | once | about 4 min | DRC, LVS, extraction, the weight bench and the planted width fault |
+| fq_swap configuration | once | under 1 min | DRC, LVS, extraction and the loss bench |
+| fq_vga_pair configuration | once | about 4 min | DRC, LVS, extraction and the phase spread bench at four corners |
