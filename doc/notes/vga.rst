@@ -152,7 +152,12 @@ of full scale. The phase spread is the range of the insertion phase over the
 16 currents. The octant RMS phase is the RMS phase error of the 16 states of
 the first two octants, formed as g_I + j g_Q with ideal quadrature inputs,
 after the common offset is removed; it is the part of the macro's RMS phase
-error that the VGAs carry. I and Q give equal figures.
+error that the VGAs carry while I and Q are equal. I and Q give equal figures
+on the schematic. With unequal paths it understates the macro's error,
+because removing the mean over these 16 states also removes most of an I/Q
+gain ratio error (1 % reads 0.087 deg here against 0.20 deg over the 64
+states), so the mismatch runs of the forquad mismatch notes use all 64
+states.
 
 ===================================  =======  =======  =======  =======
 Figure                               tt       ss_cold  ss_hot   ff_cold
