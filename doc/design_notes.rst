@@ -275,3 +275,25 @@ forquad design review, Section 4, with their cause and fix.
      - Two separate Nx = 1 units a side; the S2D share fell from 0.68 to
        0.30 deg^2 (mm_s2d, 30 samples). The forquad mismatch notes give the
        shares and the larger changes proposed.
+   * - A dc sweep of the phase word through the logic (Gray code, each pin
+       ramped over half a state) lost its operating point at the first
+       logic transition; in whole-state steps with itl2=300 each code
+       change fell back to gmin stepping and the sweep passed 20 minutes
+       at tt.
+     - The step from the last point fails where the logic switches, and
+       the fallbacks then start from scratch.
+     - Not used. ps_dc solves one operating point a state with the decoded
+       controls at the level-shifter inputs.
+   * - Direct Newton failed on fq_top, fq_core, fq_ctrl and fq_bias alone,
+       ending in nan on every node.
+     - Nodes that only off devices reach (copy-array drains of fq_bias with
+       the monitor off, the nodes between off switches of the swap and
+       monitor paths, the stack nodes of the counter flip-flops in reset)
+       swing to hundreds of volts in the first iterations, the PSP devices
+       are evaluated there and the matrix goes singular.
+     - Not fixed. Nodesets on those nodes let fq_bias (76 iterations) and
+       fq_core (about 80) converge directly, but each held nodeset scans
+       every node on every iteration, and the logic needs its
+       state-dependent cell nets as well. KLU cut one state and made
+       another four times slower, so it was not kept.
+
