@@ -39,7 +39,7 @@ ctrl-sim: rtl/fq_ctrl.sv tb/fq_ctrl_tb.sv
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-build/layout/fq_swap.mag: layout/fq_swap.tcl
+build/layout/fq_swap.mag: layout/fq_swap.tcl layout/common.tcl
 	mkdir -p build/layout
 	rm -f $@ && $(MAGIC) layout/fq_swap.tcl </dev/null && test -s $@
 
@@ -47,10 +47,10 @@ build/layout/fq_bias_rppd.gds: layout/fq_bias_rppd.py
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/fq_bias_rppd.py
 
-build/layout/fq_bias.mag: layout/fq_bias.tcl build/layout/fq_bias_rppd.gds
+build/layout/fq_bias.mag: layout/fq_bias.tcl layout/common.tcl build/layout/fq_bias_rppd.gds
 	rm -f $@ && $(MAGIC) layout/fq_bias.tcl </dev/null && test -s $@
 
-build/layout/fq_vga_pair.mag: layout/fq_vga_pair.tcl layout/fq_vga_pair_devices.py
+build/layout/fq_vga_pair.mag: layout/fq_vga_pair.tcl layout/common.tcl layout/fq_vga_pair_devices.py
 	mkdir -p build/layout
 	rm -f $@ && $(MAGIC) layout/fq_vga_pair.tcl </dev/null && test -s $@
 

@@ -30,24 +30,9 @@
 # Code switches, copy enables and cascodes sit at the right of their rows, the
 # NMOS input mirror and both rppd on a row of their own above the block.
 
-set root [pwd]
-set out  [file join $root build layout]
-file mkdir $out
+source [file join [pwd] layout common.tcl]
 
 # ---------------------------------------------------------------- helpers
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
 
 proc snap {value} {
     return [expr {round($value * 100.0) / 100.0}]

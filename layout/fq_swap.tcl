@@ -8,24 +8,9 @@
 # 10 x 10 um fingers, the four copies 5 x 10 um, and all share one well and
 # one guard ring.
 
-set root [pwd]
-set out  [file join $root build layout]
-file mkdir $out
+source [file join [pwd] layout common.tcl]
 
 # ---------------------------------------------------------------- helpers
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
 
 # ---------------------------------------------------------------- devices
 # name  fingers  gate  source  drain  mirrored

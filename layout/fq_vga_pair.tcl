@@ -29,25 +29,9 @@
 # PCells (fq_vga_pair_devices.py), read into Magic read-only; the PMOS come
 # from Magic's generator.
 
-set root [pwd]
-set out  [file join $root build layout]
-file mkdir $out
+source [file join [pwd] layout common.tcl]
 
 # ---------------------------------------------------------------- helpers
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
 
 # wire of a net, kept for the spacing check at the end
 proc wire {layer net x1 y1 x2 y2} {
@@ -681,12 +665,12 @@ foreach {net iname qname c} $ports {
     lassign [track $c $net] y1 y2
     set x1 $lo($c,$net)
     set x2 [expr {$x1 + 0.6}]
-    pin $iname m3 $x1 $y1 $x2 $y2
-    pin $qname m3 [expr {2 * $xaxis - $x2}] $y1 [expr {2 * $xaxis - $x1}] $y2
+    pin $iname m3 $x1 $y1 $x2 $y2 1
+    pin $qname m3 [expr {2 * $xaxis - $x2}] $y1 [expr {2 * $xaxis - $x1}] $y2 1
 }
 foreach {net name} {vcc VCC gnd GND} {
     lassign [track 0 $net] y1 y2
-    pin $name m3 [expr {$xaxis - 0.5}] $y1 [expr {$xaxis + 0.5}] $y2
+    pin $name m3 [expr {$xaxis - 0.5}] $y1 [expr {$xaxis + 0.5}] $y2 1
 }
 
 # ---------------------------------------------------------------- write
