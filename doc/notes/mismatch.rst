@@ -354,6 +354,15 @@ sigma of the circuit as drawn is at or just above 3 deg, which is why the
 sizes of Section 4 are proposed. The 30-sample record (make mismatch30) was
 not run.
 
+After the S2D change and with the VGA pair extracted, the sign-off run of
+commit e05dd1b (``.ci/run`` on a clean clone) gave for the same eight seeds
+1.571, 1.520, 2.475, 1.343, 0.659, 1.407, 0.663 and 1.133 deg: a mean of
+1.35 deg, a sigma of 0.58 deg and a mean plus three sigma of 3.08 deg, with
+0.542 deg without mismatch. The drawn VGA pair carries its own nominal error
+and its instance list differs from the schematic's, so these samples are
+not draws of the same devices as the table above, and eight samples leave
+the sigma uncertain by about a quarter.
+
 6. Design failures
 ==================
 
