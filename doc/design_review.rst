@@ -327,9 +327,10 @@ from the block configurations under benches/blocks.
        RF path was predicted at about 2.6 deg. The sign-off run of commit
        e05dd1b, with the VGA pair extracted, gave 0.66 to 2.48 deg over the
        eight samples (mean 1.35 deg, sigma 0.58 deg, mean plus three sigma
-       3.08 deg), so the aim is not shown met. The 30-sample record
-       (``make mismatch30``) was not completed; pending row
-       ``mismatch_30``.
+       3.08 deg). The 30-sample record (``make mismatch30``, seed
+       20261221, same circuit) gave 0.39 to 2.32 deg, a mean of 1.00 deg,
+       a sigma of 0.40 deg and a mean plus three sigma of 2.21 deg; the 38
+       samples together give 2.45 deg, under the 3 deg aimed at.
    * - L10
      - 222 CPU-minutes for CI, one operating point of fq_top 1582 Newton
        iterations through dynamic gmin stepping.

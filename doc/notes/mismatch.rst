@@ -363,6 +363,15 @@ and its instance list differs from the schematic's, so these samples are
 not draws of the same devices as the table above, and eight samples leave
 the sigma uncertain by about a quarter.
 
+The 30-sample record was then run on the tree after that commit, whose
+circuit is the same (``make mismatch30``: ps_ac at tt, 30 samples, seed
+20261221, bias arrays, swap switch and VGA pair extracted). Every sample
+has 64 states in order. The RMS phase error runs from 0.39 to 2.32 deg,
+with a mean of 1.00 deg, a sigma of 0.40 deg and a mean plus three sigma of
+2.21 deg (RMS gain error 0.059 to 0.28 dB). Pooled with the eight CI samples
+the 38 give a mean of 1.07 deg, a sigma of 0.46 deg and a mean plus three
+sigma of 2.45 deg, under the 3 deg aimed at.
+
 6. Design failures
 ==================
 

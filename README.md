@@ -44,6 +44,7 @@ The figures below come from the whole sign-off run of commit e05dd1b on a clean 
 | main_states (tt, and every corner) | 64 states | 64 | every corner | 64 |
 | rms_phase_error, 13.5 to 15.5 GHz | at most 5 deg | 0.83 deg | ff_cold | 0.54 to 0.83 deg |
 | rms_phase_error_mismatch, 8 samples at tt | at most 5 deg | 2.48 deg | sample 3 | 0.66 to 2.48 deg |
+| 30-sample record at tt (`make mismatch30`, seed 20261221, same circuit, outside CI) | mean plus three sigma under 3 deg (review aim) | 2.21 deg (mean 1.00, sigma 0.40) | | 0.39 to 2.32 deg |
 | rms_phase_error_stretch | at most 3 deg | 0.83 deg | ff_cold | met |
 | rms_gain_error | at most 1.2 dB | 0.12 dB | ss_cold | 0.079 to 0.12 dB |
 | mean_gain at 14.5 GHz | at least -3 dB | +0.16 dB | ss_hot | 0.16 to 3.91 dB |
@@ -79,7 +80,7 @@ Block figures of the designers' benches (schematic unless said) are in doc/notes
 ![bias arrays layout](doc/plots/layout_fq_bias.png)
 ![VGA pair layout](doc/plots/layout_fq_vga_pair.png)
 
-Open items of the specification stand in signoff/pending, which CI prints: the model, the second planted circuit fault, the limit check of every state through the logic (ps_dc sets the decoded controls at the level-shifter inputs), the 30-sample mismatch record, the CI cost, the input P1dB stretch row at ff_cold, the test-mode transient through the logic, and the datasheet with the tester procedure. The forquad design review and the forquad design notes, both in doc/, give the findings against the plan and the first circuit with the runs that cover them, and each design failure met so far with its cause and fix. The crossing runs are in doc/crossings.rst.
+Open items of the specification stand in signoff/pending, which CI prints: the model, the second planted circuit fault, the limit check of every state through the logic (ps_dc sets the decoded controls at the level-shifter inputs), the CI cost, the input P1dB stretch row at ff_cold, the test-mode transient through the logic, and the datasheet with the tester procedure. The forquad design review and the forquad design notes, both in doc/, give the findings against the plan and the first circuit with the runs that cover them, and each design failure met so far with its cause and fix. The crossing runs are in doc/crossings.rst.
 
 ## 3. Use
 
