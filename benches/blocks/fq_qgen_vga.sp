@@ -25,11 +25,16 @@ xwoq  outq  0 cparasitic c=20f
 xwci  ctrli 0 cparasitic c=10f
 xwcq  ctrlq 0 cparasitic c=10f
 
-* equal controls, the 45 deg state
-ibvi   vccb ibvi 100u
-ibvq   vccb ibvq 100u
+* equal controls, the 45 deg state, from mirror outputs of about 10 Mohm
+* as from the bias block and the swap switch
+ibvi   vccb ibvi  100u
+rbvi   vccb ibvi  10meg
+ibvq   vccb ibvq  100u
+rbvq   vccb ibvq  10meg
 ictli  vccb ctrli 141.3u
+rctli  vccb ctrli 10meg
 ictlq  vccb ctrlq 141.3u
+rctlq  vccb ctrlq 10meg
 
 * each output into its S2D stage and the balun, as in the core
 ibti   vccl ibti 100u
