@@ -230,6 +230,21 @@ forquad design review, Section 4, with their cause and fix.
        bases to 0.38 V below VCC: 1.547 V for the quads at ff_cold, and
        1.449 V for the quads and 1.504 V for the pair at ff, 85 C,
        2.625 V, the highest Vce that the ranges allow.
+   * - input_p1db_stretch missed at ff_cold: -6.70 dBm against -6 dBm in
+       the sign-off run of commit e05dd1b, the VGA pair extracted.
+     - A diagnostic copy of ps_p1db that takes the fundamental at QI, QQ,
+       OUTI, OUTQ and OUTP - OUTN over the last eight cycles of each step
+       (state 31, ff_cold) showed the VGA I path compressing by 1.0 dB from
+       QI to OUTI at the -6 dBm step, the S2D by a further 0.3 dB, and QI
+       rising by 0.3 dB as the input stage clipped: QI reached 77 mV peak,
+       about 1.6 mA into 48 ohm against 1.46 mA of bias.
+     - The S2D emitter resistors went from 22 to 30 ohm (the replica
+       resistor from 2.7 to 2.8 kohm, side current 1.94 mA at tt as before)
+       and the two choke bias resistors of each VGA input from 50 to 45 ohm,
+       for 6 % more input current (1.55 mA at ff_cold, Rin 47.4 to 51.1 ohm
+       over the corners in vga_ac). ps_p1db then gave -5.69 dBm at ff_cold
+       and -3.95 dBm at ss_cold. The S2D change costs about 1 dB of gain
+       (ps_ac mean gain -0.92 dB at ss_hot with the S2D change alone).
    * - ps_monitor failed on the extracted swap switch (no such device
        xsai).
      - Magic writes each finger as a device of its own with a number for a
@@ -296,4 +311,27 @@ forquad design review, Section 4, with their cause and fix.
        every node on every iteration, and the logic needs its
        state-dependent cell nets as well. KLU cut one state and made
        another four times slower, so it was not kept.
+   * - The control logic alone, with its four flip-flops replaced by
+       sources at their reset level, still failed direct Newton with
+       itl1=1000 (1157 iterations, then gmin stepping), at tt, in a scratch
+       copy of benches/blocks/op_ctrl.sp.
+     - The kit's PSP model carries no voltage limiting in its compiled
+       form (psp103.va has no $limit), so every CMOS gate takes unlimited
+       Newton steps from the zero start. The flip-flops are not the cause,
+       and no circuit change inside the 39 library cells is possible.
+     - Not fixed. The logic also takes about two thirds of each macro
+       iteration (8.8 ms against 4.5 ms for the core with its level
+       shifters, op_top and op_shifted in benches/blocks/conv.toml).
+   * - The operating point by pseudo-transient (``optran 0 0 0 1n 1u 0``)
+       took 7561 iterations at tt against 861 for dynamic gmin stepping,
+       and CTRLI came out 17 mV off because 1 us had not settled.
+       Tolerance and stepping options (reltol 1e-3, abstol 1e-10 with
+       vntol 1e-5, pivrel 1e-2, gmin 1e-10, itl2 20 and 200,
+       gminfactor 3 and 100, rshunt 1e9) gave 556 to 1513 iterations on
+       fq_shifted and fq_top, with no setting better at both (scratch copies
+       of op_shifted and op_top, tt).
+     - Dynamic gmin stepping spends its iterations on failed steps at every
+       level, so the stepping parameters move the count at random.
+     - Not used. The sign-off options stay reltol=1e-4 rshunt=1e12
+       noopiter.
 

@@ -209,10 +209,16 @@ from the block configurations under benches/blocks.
        through the logic (Gray code, one pin moving at a time) lost its
        operating point at the first logic transition, and one operating
        point a state through the logic costs about 15 s, five times the
-       bench as it stands.
+       bench as it stands. ps_power, whose transient takes the phase word
+       through the logic and all 64 states at tt with warn=1, now also
+       reads the eleven decoded 2.5 V lines at the end of each state, so at
+       tt every state and every code change passes the limit check through
+       the logic. Running that transient at the other three corners would
+       cost about 23 minutes each.
      - Rows op_limits and op_limits_mismatch (64 states at every corner and
-       in the eight samples). The check through the logic stays open in
-       part (pending row ``op_limits``).
+       in the eight samples), and op_limits_logic (64 states through the
+       logic at tt, ps_power). The check through the logic at ss_cold,
+       ss_hot and ff_cold stays open (pending row ``op_limits``).
    * - L2
      - With VCC and IREF up and VDDL at 0 the level shifters have no
        pull-down, so every CODEB, SW, SWB, POL and POLB sat at 0 V: all
@@ -350,8 +356,19 @@ from the block configurations under benches/blocks.
        every cell net is given, and those depend on the phase word. Each
        held nodeset also costs a scan of every node on every iteration, so
        the saving was small. Neither KLU nor spice3 gmin or source stepping
-       helped, and self-heating is not the cause.
+       helped, and self-heating is not the cause. A third round at tt
+       found that the control logic fails direct Newton even with its
+       flip-flops replaced by sources at their reset level: the kit's PSP
+       model has no voltage limiting in its compiled form, so every CMOS
+       gate takes unlimited steps from the zero start, and no change
+       inside the library cells is possible. The pseudo-transient
+       operating point took nine times the iterations, and no tolerance or
+       stepping option cut the count at both fq_shifted and fq_top (the
+       forquad design notes, Section 5). The logic also takes about two
+       thirds of each macro iteration.
      - Pending row ``ci_cost``, with the run times in the README, Section 5.
        The circuit cure proposed is a defined level on those nodes: the
        copy mirrors gated off with the monitor, and weak pulls on the nodes
-       between off switches.
+       between off switches. It would not remove the gmin stepping of the
+       macro while the logic cannot converge directly, so it was not
+       applied.

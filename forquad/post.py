@@ -115,13 +115,27 @@ def ps_p1db(folder):
     return {"input_p1db_dbm": level}
 
 
+def _decoded_lines(values):
+    def column(name):
+        return np.array([values["%s_%02d" % (name, state)] for state in range(STATES)])
+
+    codeb = np.stack([column("codeb%d" % code) for code in range(control.CODES)], axis=1)
+    return control.states_decoded(codeb, column("sw"), column("poli"), column("polq"),
+                                  column("supply"))
+
+
 def ps_power(folder):
-    values = read_values(os.path.join(folder, "power.txt"),
-                         ["power_state_%02d" % state for state in range(STATES)])
+    lines = ["codeb%d" % code for code in range(control.CODES)] + ["sw", "poli", "polq"]
+    names = []
+    for state in range(STATES):
+        names += ["power_state_%02d" % state]
+        names += ["%s_%02d" % (name, state) for name in ["supply"] + lines]
+    values = read_values(os.path.join(folder, "power.txt"), names)
     powers = np.array([values["power_state_%02d" % state] for state in range(STATES)])
     if np.any(powers <= 0):
         raise MeasurementError("a state draws no power")
-    return {"supply_power_mw": phase.worst(powers * 1e3)[0]}
+    return {"supply_power_mw": phase.worst(powers * 1e3)[0],
+            "states_checked": _decoded_lines(values)}
 
 
 def ps_monitor(folder):
@@ -140,13 +154,8 @@ def ps_dc(folder):
         names += ["%s_%02d" % (name, state) for name in ["power", "supply"] + lines]
     values = read_values(os.path.join(folder, "dc_states.txt"), names)
 
-    def column(name):
-        return np.array([values["%s_%02d" % (name, state)] for state in range(STATES)])
-
-    codeb = np.stack([column("codeb%d" % code) for code in range(control.CODES)], axis=1)
-    checked = control.states_decoded(codeb, column("sw"), column("poli"), column("polq"),
-                                     column("supply"))
-    power = column("power")
+    checked = _decoded_lines(values)
+    power = np.array([values["power_%02d" % state] for state in range(STATES)])
     if np.any(power <= 0):
         raise MeasurementError("a state draws no power")
     return {"states_checked": checked, "power_max_mw": phase.worst(power * 1e3)[0]}

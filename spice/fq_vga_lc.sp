@@ -9,8 +9,8 @@
 
 * ------------------------------------------------------------------ path I
 Xchi      INI   FTI   fq_ind l=3.29n                          $ emitter choke, part of the generator's load
-Xrfai     FTI   FMI   GND rppd w=4u l=0.5u                    $ 50 ohm, half of the bias drop under the choke
-Xrfbi     FMI   GND   GND rppd w=4u l=0.5u                    $ equal to Xrfai
+Xrfai     FTI   FMI   GND rppd w=4.4u l=0.5u                  $ 45 ohm, half of the bias drop under the choke
+Xrfbi     FMI   GND   GND rppd w=4.4u l=0.5u                  $ equal to Xrfai
 Xcfi      FTI   GND   cap_cmim w=57.7u l=57.7u                $ 5 pF, keeps the drop off the input
 Xlti      OUTI  VLI   fq_ind l=1.45n                          $ resonates 83 fF at 14.5 GHz
 Xcti      OUTI  VLI   cap_cmim w=3u l=3u                      $ 13.5 fF, centres the band
@@ -20,8 +20,8 @@ Xcdi      VLI   GND   cap_cmim w=45u l=45u                    $ 3 pF, RF ground 
 
 * ------------------------------------------------------------------ path Q
 Xchq      INQ   FTQ   fq_ind l=3.29n                          $ equal to Xchi
-Xrfaq     FTQ   FMQ   GND rppd w=4u l=0.5u                    $ equal to Xrfai
-Xrfbq     FMQ   GND   GND rppd w=4u l=0.5u                    $ equal to Xrfai
+Xrfaq     FTQ   FMQ   GND rppd w=4.4u l=0.5u                  $ equal to Xrfai
+Xrfbq     FMQ   GND   GND rppd w=4.4u l=0.5u                  $ equal to Xrfai
 Xcfq      FTQ   GND   cap_cmim w=57.7u l=57.7u                $ equal to Xcfi
 Xltq      OUTQ  VLQ   fq_ind l=1.45n                          $ equal to Xlti
 Xctq      OUTQ  VLQ   cap_cmim w=3u l=3u                      $ equal to Xcti

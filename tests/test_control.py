@@ -95,6 +95,48 @@ def test_ps_dc_limit_warning_fails(tmp_path):
         post.run("ps_dc", folder)
 
 
+def _power_folder(tmp_path, power_of=None, drop=None, wrong=None):
+    codeb, swap, poli, polq, supply = _levels()
+    rows = []
+    for state in range(STATES):
+        power = 0.030 if state != power_of else 0.034
+        rows.append("power_state_%02d = %g" % (state, power))
+        rows.append("supply_%02d = %g" % (state, supply[state]))
+        levels = list(codeb[state]) + [swap[state], poli[state], polq[state]]
+        if state == wrong:
+            levels[-3] = supply[state] - levels[-3]
+        for line, level in zip(LINES, levels):
+            if (line, state) != drop:
+                rows.append("%s_%02d = %g" % (line, state, level))
+    (tmp_path / "power.txt").write_text("\n".join(rows) + "\n")
+    shutil.copy(os.path.join(CASES, "log_clean.txt"), tmp_path / "run.log")
+    return str(tmp_path)
+
+
+@pytest.mark.parametrize("worst", [0, 63])
+def test_ps_power_known_answer(tmp_path, worst):
+    figures = post.run("ps_power", _power_folder(tmp_path, power_of=worst))
+    assert figures["supply_power_mw"] == pytest.approx(34.0)
+    assert figures["states_checked"] == STATES
+
+
+def test_ps_power_sees_a_state_with_the_swap_wrong(tmp_path):
+    figures = post.run("ps_power", _power_folder(tmp_path, wrong=40))
+    assert figures["states_checked"] == STATES - 1
+
+
+def test_ps_power_missing_line_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="codeb3_05"):
+        post.run("ps_power", _power_folder(tmp_path, drop=("codeb3", 5)))
+
+
+def test_ps_power_limit_warning_fails(tmp_path):
+    folder = _power_folder(tmp_path)
+    shutil.copy(os.path.join(CASES, "log_vce_exceeded.txt"), tmp_path / "run.log")
+    with pytest.raises(MeasurementError, match="limit"):
+        post.run("ps_power", folder)
+
+
 def _powerup_folder(tmp_path, off=(2e-9, 5e-9), codeb2_off_min=2.5, state=post.POWERUP_STATE):
     selected, swap, poli, polq = control.decode(state)
     rows = ["ctrl_i_off = %g" % off[0], "ctrl_q_off = %g" % off[1],

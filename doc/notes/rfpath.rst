@@ -28,34 +28,33 @@ flows, because the high-pass and the input capacitor block every path.
 1.2 S2D stage
 -------------
 
-``fq_s2d`` couples VIN through 1 pF into the base of one npn13G2 (Nx = 2) of
-a pair, while the other base is held by 2 pF to ground. Each emitter has a
-22 ohm rppd to the tail, which gives about 56 ohm a side at tt with re and the
-emitter resistance. The tail returns to ground through a 1 nH fq_ind,
-tuned to 14.5 GHz by 123 fF, and a 25 ohm rppd under the coil that is
-bypassed by 5 pF. The collectors feed an npn13G2 quad (Nx = 2) whose
+``fq_s2d`` couples VIN through 1 pF into the base of one side of an npn13G2
+pair, while the other base is held by 2 pF to ground. Each side is two
+separate one-emitter units, because the kit draws the area mismatch of each
+instance whatever its size. Each emitter node has a 30 ohm rppd to the tail,
+which gives about 64 ohm a side at tt with re and the emitter resistance.
+The tail returns to ground through a 1 nH fq_ind, tuned to 14.5 GHz by a
+9 by 9 um MIM capacitor and its wiring, and a 30 ohm rppd under the coil that
+is bypassed by 5 pF. The collectors feed an npn13G2 quad (Nx = 2) whose
 collectors are OUTP and OUTN. POL low steers the driven side to OUTN, so
 OUTP - OUTN follows VIN.
 
 The side current is a replica of the 100 uA that enters IBT. The pin sits on
-a diode-connected npn13G2 (Nx = 1) with a 2.7 kohm emitter rppd, which copies
+a diode-connected npn13G2 (Nx = 1) with a 2.8 kohm emitter rppd, which copies
 the degeneration, tail coil and foot resistor drops times 19. The bases take
 their bias from the pin through 5 kohm each. The replica base is fed through
 150 kohm, whose drop cancels both the base-resistor drop of the pair and the
 base current that the pair draws from the pin, so the side current does not
 follow beta (240 at ss_hot to 2200 at ff_cold).
 
-The quad base driver is an rppd divider from VCC (1.125, 1.875 and
-12.65 kohm, 160 uA) with taps 0.18 V and 0.48 V below VCC. Four sg13_hv_pmos switches
-(10/0.45 um), gated by POL and POLB, connect each quad base line to one tap,
-and 2 pF holds each base line at RF ground.
+The quad base driver is an rppd divider from VCC (2.35, 1.875 and
+11.4 kohm, 160 uA) with taps 0.38 V and 0.68 V below VCC. Four sg13_hv_pmos
+switches (10/0.45 um), gated by POL and POLB, connect each quad base line to
+one tap, and 2 pF holds each base line at RF ground.
 
-The first cut had 1.875 kohm at the top of the divider (taps 0.3 V and
-0.6 V below VCC), and every block figure of this note comes from it. The top
-resistor was then cut to 1.125 kohm in two steps, which raises both quad
-base levels by about 120 mV, so the quad transistors stay under Vce 1.6 V
-when the macro is driven past compression at ff_cold. The block benches were not rerun after
-this change.
+The emitter resistors were 22 ohm until the input P1dB of the macro was
+raised at ff_cold (forquad design notes, Section 5). The 30 ohm resistors
+give about 1 dB less gain and a smaller spread of it over the corners.
 
 1.3 Balun
 ---------
@@ -153,23 +152,23 @@ stage. The side resistance is VIN over the side current (iN - iP) / 2.
 ==========================================  ======  =======  ======  =======
 Figure                                      tt      ss_cold  ss_hot  ff_cold
 ==========================================  ======  =======  ======  =======
-Gain VIN to RFOUT, 13.5 GHz (dB)            0.53    0.07     -1.02   1.82
-Gain VIN to RFOUT, 14.5 GHz (dB)            0.95    0.02     -1.09   2.72
-Gain VIN to RFOUT, 15.5 GHz (dB)            0.65    -0.64    -1.77   2.99
-Side resistance, 14.5 GHz (ohm)             56.5    61.4     69.7    45.4
-Common-mode ratio, 13.5 GHz (dB)            -32.6   -35.2    -34.2   -30.9
-Common-mode ratio, 14.5 GHz (dB)            -36.8   -31.9    -30.8   -36.5
-Common-mode ratio, 15.5 GHz (dB)            -30.5   -25.6    -24.6   -38.0
-POL gain difference, worst (dB)             0.006   0.010    0.013   0.011
-POL phase difference, worst (deg)           179.9   179.9    179.9   179.9
-VIN, -10 dBm equivalent (mV peak)           96.8    96.0     95.4    97.9
-Driven-side current swing (mA peak)         0.87    0.80     0.70    1.10
-Driven-side current minimum (mA)            1.06    1.24     1.04    0.99
-Tail swing (mV peak)                        46.9    46.5     46.0    47.6
-OUTP swing (mV peak)                        179     158      137     226
-Compression at 0.1 V peak (dB)              0.56    0.55     0.61    0.52
-Largest quad Vce with swing (V)             1.30    1.34     1.24    1.39
-Largest pair Vce with swing (V)             1.24    1.04     1.15    1.32
+Gain VIN to RFOUT, 13.5 GHz (dB)            -0.70   -1.12    -2.09   0.38
+Gain VIN to RFOUT, 14.5 GHz (dB)            -0.34   -1.28    -2.28   1.26
+Gain VIN to RFOUT, 15.5 GHz (dB)            -0.77   -2.10    -3.12   1.44
+Side resistance, 14.5 GHz (ohm)             64.0    70.2     78.8    51.6
+Common-mode ratio, 13.5 GHz (dB)            -31.5   -34.7    -33.7   -29.6
+Common-mode ratio, 14.5 GHz (dB)            -35.7   -30.8    -29.9   -35.1
+Common-mode ratio, 15.5 GHz (dB)            -29.2   -24.4    -23.5   -36.2
+POL gain difference, worst (dB)             0.003   0.018    0.022   0.033
+POL phase difference, worst (deg)           180.0   179.9    179.9   180.0
+VIN, -10 dBm equivalent (mV peak)           97.0    96.3     95.7    98.1
+Driven-side current swing (mA peak)         0.78    0.70     0.62    0.98
+Driven-side current minimum (mA)            1.17    1.33     1.11    1.15
+Tail swing (mV peak)                        46.8    46.4     45.9    47.5
+OUTP swing (mV peak)                        158     139      123     195
+Compression at 0.1 V peak (dB)              0.52    0.52     0.57    0.46
+Largest quad Vce with swing (V)             0.99    0.97     0.94    1.08
+Largest pair Vce with swing (V)             1.15    0.95     1.05    1.23
 ==========================================  ======  =======  ======  =======
 
 The POL rows are the gain and phase of POL high against POL low at the same
@@ -198,19 +197,20 @@ Common-mode rejection, band (dB)         33.5    31.9     31.8    29.1
 4. Open items
 =============
 
-The side resistance at ss_hot is 69.7 ohm against 61 ohm in the gain
+The side resistance at ss_hot is 78.8 ohm against 61 ohm in the gain
 budget of the forquad architecture (Table 4), so the S2D and balun give
-about 0.6 dB less gain there than budgeted. It comes from the HBT emitter
-resistance at its wcs corner, the rppd corner and the side current, which
-still falls by 10% at ss_hot.
+about 2 dB less gain there than budgeted. Most of it is the 30 ohm emitter
+resistors, which trade gain for input P1dB at ff_cold. The rest comes from
+the HBT emitter resistance at its wcs corner, the rppd corner and the side
+current, which falls by 11 % at ss_hot.
 
 The quadrature error reaches 2.23 deg with 42.5 ohm loads at ff_cold. This
 is outside the 47 to 53 ohm that the VGA holds, where the largest error is
 1.18 deg.
 
 The S2D compresses by 0.5 to 0.6 dB at 0.1 V peak on VIN, the level that
--10 dBm at RFIN makes at the VGA output. The input P1dB of the chain is left
-to the VGA and the full chain.
+-10 dBm at RFIN makes at the VGA output. In the macro at ff_cold the VGA
+input stage compresses first (forquad design notes, Section 5).
 
 The loads are stand-ins. The qgen load is a resistor with the VGA emitter
 choke, and the S2D source is a 120 ohm resistor rather than the tuned VGA
@@ -220,7 +220,9 @@ load. No mismatch run, noise run or crossing case was made for these blocks.
 =======
 
 Every figure above comes from the schematics of ``fq_qgen``, ``fq_s2d`` and
-``fq_balun`` with ``fq_ind``, run by
+``fq_balun`` with ``fq_ind``. The output-path table (Section 3.2) was rerun
+after the emitter resistors of the S2D were raised to 30 ohm; the other
+tables were not rerun with that change. They were made by
 
 .. code-block:: sh
 

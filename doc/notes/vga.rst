@@ -30,8 +30,11 @@ temperature (rsil has +3100 ppm/K) and with the resistor corner (rsil moves
 the rppd corner, and a third of Re is contact resistance, which does not
 follow the sheet corner. A millivolt of offset between the reference and the
 input moves the current by 0.35 % (0.26 V of degeneration at tt). The input
-current is 1.46 mA at ff_cold and 2.41 mA at ss_hot, and Re + re stays
-within 48.2 to 51.9 ohm. The choke carries 2.5 % of the DC drop, so no bias
+current is 1.55 mA at ff_cold, 2.08 mA at tt and 2.58 mA at ss_hot, and
+Re + re stays within 47.4 to 51.1 ohm (``vga_ac``). The two 45 ohm rppd
+under each emitter choke in fq_vga_lc carry the rest of the degeneration;
+they were 50 ohm each, and the 6 % more current that the cut gives keeps
+the input stage from clipping at the input P1dB at ff_cold. The choke carries 2.5 % of the DC drop, so no bias
 rests on coil resistance.
 
 The base helper closes a loop through the reference collector. A 1 pF
@@ -231,9 +234,8 @@ Every VGA device stays below the kit's 1.6 V. The S2D quads did not in
 these runs, which used the S2D quad levels of the first circuit: they passed
 1.6 V at ss_cold and ff_cold. With the present quad bases (0.38 V below VCC)
 and balun feed (0.39 V), ps_p1db on the macro reaches the 0 dBm step with no
-limit warning at the four corners (forquad design review, Section 4, L5). The input stage now holds 1.46 mA at ff_cold instead
-of 0.93 mA, so it no longer clips early and passes more swing to the S2D
-stage.
+limit warning at the four corners (forquad design review, Section 4, L5). The input stage now holds 1.55 mA at ff_cold instead
+of 0.93 mA, so it clips later and passes more swing to the S2D stage.
 
 6. Input-bias loop
 ==================
@@ -273,32 +275,36 @@ probe.
 -----------------
 
 The table gives the vga_ac figures of the I path on the extracted layout,
-from::
+rerun after the choke bias resistors of fq_vga_lc were cut to 45 ohm and
+the S2D emitter resistors, which load OUTx, were raised to 30 ohm. Sections
+2 to 4 and the schematic table below come from the netlists before those
+changes. The runs were made one corner at a time (tt, ss_cold, ss_hot,
+ff_cold) by::
 
-    signoff sim -j 2 benches/blocks/vga.toml vga_ac vga_swing vga_loop --corner tt,ss_cold,ss_hot,ff_cold --samples 0
+    signoff sim benches/blocks/vga.toml vga_ac --corner CORNER --samples 0
 
 The Q path gives the same figures to the last digit printed.
 
 ===================================  =======  =======  =======  =======
 Figure                               tt       ss_cold  ss_hot   ff_cold
 ===================================  =======  =======  =======  =======
-Input current (mA)                   1.958    1.661    2.422    1.460
-Rin at INx, 13.5 GHz (ohm)           49.73    51.64    51.60    48.06
-Rin at INx, 14.5 GHz (ohm)           49.82    51.76    51.72    48.14
-Rin at INx, 15.5 GHz (ohm)           49.86    51.83    51.77    48.17
-Rin range over the 16 currents       0.05     0.06     0.07     0.05
-S11, 14.5 GHz (dB)                   -34.3    -30.5    -31.2    -31.9
-Gain at Imax, 13.5 GHz (dB)          7.81     8.18     8.04     7.39
-Gain at Imax, 14.5 GHz (dB)          8.21     8.57     8.40     7.78
-Gain at Imax, 15.5 GHz (dB)          8.41     8.73     8.52     8.03
-Ratio error, 14.5 GHz (% FS)         1.10     1.75     1.76     1.61
-Phase spread, 13.5 GHz (deg)         0.94     0.80     1.17     0.98
-Phase spread, 14.5 GHz (deg)         1.07     0.73     1.67     1.08
-Phase spread, 15.5 GHz (deg)         1.34     0.87     2.20     1.18
-Octant RMS phase, 14.5 GHz (deg)     0.33     0.19     0.16     0.64
-Octant RMS gain, 14.5 GHz (dB)       0.045    0.077    0.079    0.014
-Output Vce, largest (V)              1.443    1.560    1.470    1.427
-VCC - B1, least (V)                  0.489    0.566    0.534    0.454
+Input current (mA)                   2.082    1.767    2.576    1.552
+Rin at INx, 13.5 GHz (ohm)           49.12    51.17    51.06    47.40
+Rin at INx, 14.5 GHz (ohm)           49.08    51.14    51.01    47.37
+Rin at INx, 15.5 GHz (ohm)           48.98    51.03    50.89    47.29
+Rin range over the 16 currents       0.05     0.05     0.06     0.04
+S11, 14.5 GHz (dB)                   -36.0    -35.1    -34.6    -30.8
+Gain at Imax, 13.5 GHz (dB)          8.43     8.76     8.55     8.00
+Gain at Imax, 14.5 GHz (dB)          8.54     8.74     8.48     8.22
+Gain at Imax, 15.5 GHz (dB)          8.40     8.43     8.12     8.24
+Ratio error, 14.5 GHz (% FS)         1.45     2.29     2.10     1.36
+Phase spread, 13.5 GHz (deg)         0.92     0.64     1.53     0.94
+Phase spread, 14.5 GHz (deg)         1.20     0.78     1.98     1.02
+Phase spread, 15.5 GHz (deg)         1.50     1.18     2.35     1.07
+Octant RMS phase, 14.5 GHz (deg)     0.22     0.39     0.35     0.55
+Octant RMS gain, 14.5 GHz (dB)       0.064    0.102    0.097    0.025
+Output Vce, largest (V)              1.445    1.561    1.472    1.428
+VCC - B1, least (V)                  0.490    0.566    0.535    0.454
 ===================================  =======  =======  =======  =======
 
 The schematic, with the same bench and no wire loads, gives the figures
