@@ -91,8 +91,10 @@ for the benches vga_ac, fq_s2d_swing, fq_balun_cm and bias_ratio on the
 schematics of the tree of 2026-12-21 before the level shifter and the
 quadrature generator bench changed, and fq_qgen_vga (the quadrature
 generator driving the VGA pair inputs, with the S2D stages and the balun
-behind them) on the schematics of the final tree of 2026-12-21, with 10 Mohm mirror outputs on its control and bias currents. ``make crossings`` runs all five
-and writes the tables. A bound in a heading is the design target of that
+behind them) on the schematics of commit 141b671, with 10 Mohm mirror outputs on its control and bias currents. ``make crossings`` runs all five
+and writes the tables. The S2D emitter resistors and the choke bias
+resistors of the VGA inputs were changed after these runs (commit c15f8c9),
+and the crossings were not rerun with them. A bound in a heading is the design target of that
 figure: the quadrature budget of the forquad architecture (0.4 dB and
 2 deg), the specification's input resistance range for the quadrature
 generator's load, the kit's Vce limit, 20 dB of common-mode rejection, the

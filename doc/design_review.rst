@@ -259,10 +259,20 @@ from the block configurations under benches/blocks.
      - The input HBT is now a mirror of a reference diode at the density of
        the input device (leverage 1), fed from a PMOS copy of IBVx through an
        rsil reference resistor whose rise with temperature holds re + Re
-       steady. Input current 1.96 mA (tt), 1.66 mA (ss_cold), 2.41 mA
-       (ss_hot), 1.46 mA (ff_cold); Rin 49.9, 51.9, 51.9 and 48.2 ohm
-       (``vga_ac``).
-     - Rows input_p1db and input_p1db_stretch at every corner; input P1dB -5.24 dBm (tt), -4.95 dBm (ss_cold), -6.49 dBm (ff_cold), -4.45 dBm (ss_hot) from ps_p1db. The stretch row still misses at ff_cold, where the output path now compresses first; it is listed in signoff/pending. The IREF tolerance record (``make p1db-iref``) was not run yet.
+       steady. That left the stretch row at -6.70 dBm at ff_cold, where
+       the input stage still clipped first (forquad design notes,
+       Section 5). The choke bias resistors were then cut from 50 to
+       45 ohm and the S2D emitter resistors raised from 22 to 30 ohm.
+       Input current 2.08 mA (tt), 1.77 mA (ss_cold), 2.58 mA (ss_hot),
+       1.55 mA (ff_cold); Rin 49.1, 51.1, 51.0 and 47.4 ohm (``vga_ac``,
+       extracted pair).
+     - Rows input_p1db and input_p1db_stretch at every corner. ps_p1db
+       gave -5.69 dBm at ff_cold and -3.95 dBm at ss_cold after the change
+       (``signoff sim`` of each corner); the README gives the sign-off
+       run. The IREF record (``make p1db-iref``, ff_cold) gave -6.69 dBm
+       with IREF 10 % low and -4.83 dBm with IREF 10 % high, so input
+       P1dB moves by about 0.9 dB for 10 % of IREF: the -10 dBm row holds
+       over +-10 %, the -6 dBm stretch only down to about 3 % low.
    * - L5
      - At 0 dBm and ff_cold the quads reached Vce 1.610 V, so the stepped
        sweep had been cut to -1 dBm; at ff, 85 C and 2.625 V the S2D pair
@@ -336,7 +346,11 @@ from the block configurations under benches/blocks.
        3.08 deg). The 30-sample record (``make mismatch30``, seed
        20261221, same circuit) gave 0.39 to 2.32 deg, a mean of 1.00 deg,
        a sigma of 0.40 deg and a mean plus three sigma of 2.21 deg; the 38
-       samples together give 2.45 deg, under the 3 deg aimed at.
+       samples together give 2.45 deg, under the 3 deg aimed at. After the
+       S2D emitter resistors and the VGA input current were raised (L4),
+       the sign-off run of commit c15f8c9 gave 0.63 to 2.38 deg over the
+       same eight samples (mean 1.29 deg, sigma 0.55 deg, mean plus three
+       sigma 2.95 deg); the 30-sample record was not rerun on that circuit.
    * - L10
      - 222 CPU-minutes for CI, one operating point of fq_top 1582 Newton
        iterations through dynamic gmin stepping.
