@@ -87,14 +87,12 @@ run folder of::
 
     signoff sim -j 2 benches/blocks/crossings.toml BENCH --corner CROSSINGS --samples 0
 
-for the benches vga_ac, fq_s2d_swing, fq_balun_cm and bias_ratio on the
-schematics of the tree of 2026-12-21 before the level shifter and the
-quadrature generator bench changed, and fq_qgen_vga (the quadrature
-generator driving the VGA pair inputs, with the S2D stages and the balun
-behind them) on the schematics of commit 141b671, with 10 Mohm mirror outputs on its control and bias currents. ``make crossings`` runs all five
-and writes the tables. The S2D emitter resistors and the choke bias
-resistors of the VGA inputs were changed after these runs (commit c15f8c9),
-and the crossings were not rerun with them. A bound in a heading is the design target of that
+for the benches fq_qgen_vga (the quadrature generator driving the VGA pair
+inputs, with the S2D stages and the balun behind them, and 10 Mohm mirror
+outputs on its control and bias currents), vga_ac, fq_s2d_swing, fq_balun_cm
+and bias_ratio, on the schematics of commit 04b7781, the circuit of the
+sign-off run of c15f8c9. ``make crossings`` runs all five and writes the
+tables. A bound in a heading is the design target of that
 figure: the quadrature budget of the forquad architecture (0.4 dB and
 2 deg), the specification's input resistance range for the quadrature
 generator's load, the kit's Vce limit, 20 dB of common-mode rejection, the
@@ -107,9 +105,9 @@ the record. Every run passed the kit's limit check (warn=1).
 3. Macro results
 ================================================================================
 
-The macro cases were run once each on the schematics of commit 6fa5f67,
+The macro cases were run once each on the schematics of commit 04b7781,
 with the commands given in the table. ps_ac at ff_hot_lowv is the crossing
-where VCC - B1 is least, so it shows what the 5 mV shortfall below does to
+where VCC - B1 is least, so it shows what the 4 mV shortfall below does to
 the shifter.
 
 .. list-table::
@@ -121,8 +119,8 @@ the shifter.
      - Verdict
    * - Capacitors wcs, HBT typical, 85 C
      - ``signoff sim benches/blocks/crossings.toml ps_ac --corner tt_hot_capwcs --samples 0``
-     - 64 states, RMS phase error 0.42 deg, RMS gain error 0.068 dB, mean
-       gain 1.45 dB, band gain spread 0.79 dB, return loss 21.8 dB
+     - 64 states, RMS phase error 0.33 deg, RMS gain error 0.075 dB, mean
+       gain 0.41 dB, band gain spread 0.78 dB, return loss 21.8 dB
      - met
    * - DC on RFIN (2.625 V through the 50 ohm source), same crossing
      - the same, with ``--at rfin_dc=2.625``
@@ -132,12 +130,12 @@ the shifter.
      - met
    * - Fast, 85 C, low supply
      - ``signoff sim benches/blocks/crossings.toml ps_ac --corner ff_hot_lowv --samples 0``
-     - 64 states, RMS phase error 0.63 deg, RMS gain error 0.053 dB, mean
-       gain 2.55 dB, band gain spread 1.56 dB, return loss 21.1 dB
+     - 64 states, RMS phase error 0.58 deg, RMS gain error 0.062 dB, mean
+       gain 1.51 dB, band gain spread 1.57 dB, return loss 21.1 dB
      - met
    * - Fast, 85 C, high supply, 0 dBm step
      - ``signoff sim benches/blocks/crossings.toml ps_p1db --corner ff_hot_highv --samples 0``
-     - input P1dB -5.54 dBm, no limit warning through the stepped
+     - input P1dB -4.42 dBm, no limit warning through the stepped
        transient up to 0 dBm
      - met
 
@@ -146,7 +144,7 @@ the shifter.
 
 Every block and every macro case works at every crossing. One design target
 is missed: at fast process and 85 C the least VCC - B1 of the VGA control
-core is 0.415 V (2.375 V) and 0.417 V (2.625 V), 3 to 5 mV under the 0.42 V
+core is 0.416 V (2.375 V) and 0.418 V (2.625 V), 2 to 4 mV under the 0.42 V
 that the arrays and the swap switch were sized for. The cause is the lower
 Vbe of the fast, hot core diodes with the B2 reference fixed below VCC. At
 the macro level the case costs nothing measurable: ps_ac at ff_hot_lowv

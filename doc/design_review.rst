@@ -28,8 +28,8 @@ carries and the test or run that covers it. A run named here is a row of
      - serious
      - cap_cmim DC block at RFIN inside fq_qgen.
      - Block bench ``fq_qgen_dcblock`` (+1 V on RFIN, equal emitter currents) and the
-       DC block in every ps_ac state. The crossing case with DC on RFIN at
-       the core level is not built yet (listed under ``crossings``).
+       DC block in every ps_ac state. The crossing case with 2.625 V DC on
+       RFIN at the core level (ps_ac, forquad crossing runs, Section 3).
    * - R2
      - B1 fed only by a current source follows the emitter (k = 0.18 to 0.3),
        so the RF split is alpha (1 - k) / (1 - alpha k) and state 3 moves by
@@ -65,8 +65,8 @@ carries and the test or run that covers it. A run named here is a row of
      - serious
      - Load damped to a loaded Q of 4 or less by an rppd shunt, with Rp and
        the degeneration of rppd so the resistor corner cancels.
-     - Row mean_gain at every corner. The crossing case (capacitors wcs,
-       HBT typical, hot) is not built yet (listed under ``crossings``).
+     - Row mean_gain at every corner, and the crossing case with capacitors
+       wcs, HBT typical and 85 C (ps_ac, forquad crossing runs, Section 3).
    * - R6
      - The output and dump pair reached Vce 1.64 V with swing at ss_cold and 1.8 V
        at ff_cold, above the kit's 1.6 V.
