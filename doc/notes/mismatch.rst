@@ -372,6 +372,19 @@ with a mean of 1.00 deg, a sigma of 0.40 deg and a mean plus three sigma of
 the 38 give a mean of 1.07 deg, a sigma of 0.46 deg and a mean plus three
 sigma of 2.45 deg, under the 3 deg aimed at.
 
+The S2D emitter resistors were then raised from 22 to 30 ohm and the VGA
+input current by 6 % (forquad design notes, Section 5). The sign-off run of
+commit c15f8c9 gave for the same eight seeds 1.613, 1.340, 2.377, 1.250,
+0.635, 1.298, 0.667 and 1.101 deg: a mean of 1.29 deg, a sigma of 0.55 deg
+and a mean plus three sigma of 2.95 deg, with 0.452 deg without mismatch.
+The 30-sample record rerun on the tree of commit b188dce, whose circuit is
+that of the sign-off run (``make mismatch30``, same seed), has 64 states in
+order in every sample. Its RMS phase error runs from 0.37 to 2.18 deg, with
+a mean of 0.92 deg, a sigma of 0.39 deg and a mean plus three sigma of
+2.10 deg (RMS gain error 0.062 to 0.26 dB). The 38 samples together give a
+mean of 1.00 deg, a sigma of 0.45 deg and a mean plus three sigma of
+2.34 deg.
+
 6. Design failures
 ==================
 

@@ -44,7 +44,7 @@ The figures below come from the whole sign-off run of commit c15f8c9 on a clean 
 | main_states (tt, and every corner) | 64 states | 64 | every corner | 64 |
 | rms_phase_error, 13.5 to 15.5 GHz | at most 5 deg | 0.77 deg | ff_cold | 0.45 to 0.77 deg |
 | rms_phase_error_mismatch, 8 samples at tt | at most 5 deg | 2.38 deg | sample 3 | 0.63 to 2.38 deg (mean 1.29, sigma 0.55, mean plus three sigma 2.95 deg) |
-| 30-sample record at tt (`make mismatch30`, seed 20261221, commit 141b671, before the S2D and VGA input changes, outside CI) | mean plus three sigma under 3 deg (review aim) | 2.21 deg (mean 1.00, sigma 0.40) | | 0.39 to 2.32 deg |
+| 30-sample record at tt (`make mismatch30`, seed 20261221, commit b188dce, the circuit of this run, outside CI) | mean plus three sigma under 3 deg (review aim) | 2.10 deg (mean 0.92, sigma 0.39) | | 0.37 to 2.18 deg |
 | rms_phase_error_stretch | at most 3 deg | 0.77 deg | ff_cold | met |
 | rms_gain_error | at most 1.2 dB | 0.13 dB | ss_cold | 0.085 to 0.13 dB |
 | mean_gain at 14.5 GHz | at least -3 dB | -0.86 dB | ss_hot | -0.86 to 2.74 dB |
