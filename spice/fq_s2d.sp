@@ -17,7 +17,7 @@ xwb1    base1 GND   cparasitic c=5f
 * the side current does not follow beta (240 at ss_hot, 2200 at ff_cold).
 xqrep   IBT   brep  erep  GND npn13G2 Nx=1       $ one emitter, 100 uA against 1.9 mA on two
 xrbrep  IBT   brep  GND   rppd w=0.5u l=288u b=0 $ 150 kohm, cancels the beta terms
-xrrep   erep  GND   GND   rppd w=1u l=10.7u b=0  $ 2.8 kohm, degeneration and tail drops times 19
+xrrep   erep  GND   GND   rppd w=1u l=10.7u b=0  $ 2.8 kohm, degeneration and tail drops times 19 (152 ohm for the 8 ohm added to xre)
 xrb1    IBT   base1 GND   rppd w=1u l=18.96u b=0 $ 5 kohm, keeps the RF off the replica
 xrb2    IBT   base2 GND   rppd w=1u l=18.96u b=0 $ equal to xrb1 for equal base drops
 
@@ -28,7 +28,7 @@ xq1a    coll1 base1 emit1 GND npn13G2 Nx=1       $ 1.9 mA on both units, near pe
 xq1b    coll1 base1 emit1 GND npn13G2 Nx=1       $ second unit of the side
 xq2a    coll2 base2 emit2 GND npn13G2 Nx=1       $ equal to xq1a
 xq2b    coll2 base2 emit2 GND npn13G2 Nx=1       $ equal to xq1b
-xre1    emit1 tail  GND   rppd w=10u l=0.885u b=0 $ 30 ohm, about 63 ohm a side with re and the emitter
+xre1    emit1 tail  GND   rppd w=10u l=0.885u b=0 $ 30 ohm, 64 ohm a side at tt; less gain spread and later compression than 22 ohm
 xre2    emit2 tail  GND   rppd w=10u l=0.885u b=0 $ equal to xre1
 xwc1    coll1 GND   cparasitic c=5f
 xwc2    coll2 GND   cparasitic c=5f

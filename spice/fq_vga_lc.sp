@@ -9,7 +9,7 @@
 
 * ------------------------------------------------------------------ path I
 Xchi      INI   FTI   fq_ind l=3.29n                          $ emitter choke, part of the generator's load
-Xrfai     FTI   FMI   GND rppd w=4.4u l=0.5u                  $ 45 ohm, half of the bias drop under the choke
+Xrfai     FTI   FMI   GND rppd w=4.4u l=0.5u                  $ 45 ohm, half the drop; 6 % more current than 50 ohm, for P1dB at ff_cold with Rin over 47 ohm
 Xrfbi     FMI   GND   GND rppd w=4.4u l=0.5u                  $ equal to Xrfai
 Xcfi      FTI   GND   cap_cmim w=57.7u l=57.7u                $ 5 pF, keeps the drop off the input
 Xlti      OUTI  VLI   fq_ind l=1.45n                          $ resonates 83 fF at 14.5 GHz

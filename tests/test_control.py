@@ -60,20 +60,30 @@ def test_states_decoded_needs_every_state():
         control.states_decoded(codeb[:63], swap[:63], poli[:63], polq[:63], supply[:63])
 
 
-def _dc_folder(tmp_path, power_of=None, drop=None):
+def _states_folder(tmp_path, table, power_name, power_of=None, drop=None, wrong=None):
     codeb, swap, poli, polq, supply = _levels()
     rows = []
     for state in range(STATES):
         power = 0.030 if state != power_of else 0.034
-        rows.append("power_%02d = %g" % (state, power))
+        rows.append("%s_%02d = %g" % (power_name, state, power))
         rows.append("supply_%02d = %g" % (state, supply[state]))
         levels = list(codeb[state]) + [swap[state], poli[state], polq[state]]
+        if state == wrong:
+            levels[-3] = supply[state] - levels[-3]
         for line, level in zip(LINES, levels):
             if (line, state) != drop:
                 rows.append("%s_%02d = %g" % (line, state, level))
-    (tmp_path / "dc_states.txt").write_text("\n".join(rows) + "\n")
+    (tmp_path / table).write_text("\n".join(rows) + "\n")
     shutil.copy(os.path.join(CASES, "log_clean.txt"), tmp_path / "run.log")
     return str(tmp_path)
+
+
+def _dc_folder(tmp_path, **kwargs):
+    return _states_folder(tmp_path, "dc_states.txt", "power", **kwargs)
+
+
+def _power_folder(tmp_path, **kwargs):
+    return _states_folder(tmp_path, "power.txt", "power_state", **kwargs)
 
 
 @pytest.mark.parametrize("worst", [0, 63])
@@ -93,24 +103,6 @@ def test_ps_dc_limit_warning_fails(tmp_path):
     shutil.copy(os.path.join(CASES, "log_vce_exceeded.txt"), tmp_path / "run.log")
     with pytest.raises(MeasurementError, match="limit"):
         post.run("ps_dc", folder)
-
-
-def _power_folder(tmp_path, power_of=None, drop=None, wrong=None):
-    codeb, swap, poli, polq, supply = _levels()
-    rows = []
-    for state in range(STATES):
-        power = 0.030 if state != power_of else 0.034
-        rows.append("power_state_%02d = %g" % (state, power))
-        rows.append("supply_%02d = %g" % (state, supply[state]))
-        levels = list(codeb[state]) + [swap[state], poli[state], polq[state]]
-        if state == wrong:
-            levels[-3] = supply[state] - levels[-3]
-        for line, level in zip(LINES, levels):
-            if (line, state) != drop:
-                rows.append("%s_%02d = %g" % (line, state, level))
-    (tmp_path / "power.txt").write_text("\n".join(rows) + "\n")
-    shutil.copy(os.path.join(CASES, "log_clean.txt"), tmp_path / "run.log")
-    return str(tmp_path)
 
 
 @pytest.mark.parametrize("worst", [0, 63])
