@@ -2,8 +2,9 @@ ps_dc -- operating point of every state against the kit's limits, with supply po
 * ----------------------------------------------------------------------------
 * ps_dc.sp -- 64 operating points at the level-shifter inputs
 * ----------------------------------------------------------------------------
-* The op-only part of ps_ac, for the runs that need no RF figure: IREF 10 %
-* low and high, and the mismatch samples at the slow and cold corner.
+* The op-only part of ps_ac, for the runs that need no RF figure: IREF low
+* and high by iref_spread in one run, and the mismatch samples at the slow and
+* cold corner at the nominal IREF (iref_spread 0).
 .include spice/fq_top.sp
 .option warn=1
 
@@ -11,8 +12,12 @@ ps_dc -- operating point of every state against the kit's limits, with supply po
 .param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0 c6=0 c7=0 sw=0 pi=0 pq=0 me=0 mi=0 mq=0
 .include benches/fq_shifted_guess.inc
 
-* supplies and reference; iref_scale sets the IREF tolerance runs
-.param iref_scale = 1
+* supplies and reference; iref_spread > 0 checks each state at IREF low and
+* high by that fraction, both from one reset, since the start levels of the
+* state hold for both
+.param iref_scale = 1 iref_spread = 0
+.csparam scale = {iref_scale}
+.csparam spread = {iref_spread}
 vcc    vcc   0  dc {vdd}
 vddl   vddl  0  dc {vddl}
 iref   vcc   iref  dc {100u*iref_scale}
@@ -45,7 +50,12 @@ xdut rfin rfout iref mon c0 c1 c2 c3 c4 c5 c6 c7 swap poli polq monen moni monq 
 set wr_singlescale
 set wr_vecnames
 set sep = _
-shell rm -f dc_states.txt
+shell rm -f dc_states.txt dc_states_low.txt dc_states_high.txt
+if spread > 0
+  set sides = ( -1 1 )
+else
+  set sides = ( 0 )
+end
 
 * each state resets the circuit with its own start guesses
 alterparam tc = $temp
@@ -76,19 +86,30 @@ foreach group 0 1 2 3 4 5 6 7
     end
     reset
 
-    * operating point with the limit check
-    op
-    echo "state $n"
-    rusage totiter
-    let power = -(i(vcc)*v(vcc) + i(vddl)*v(vddl))
-    let supply = v(vcc)
-    echo "power_$n = $&power" >> dc_states.txt
-    echo "supply_$n = $&supply" >> dc_states.txt
-    foreach line codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 sw poli polq
-      let level = v(xdut.$line)
-      echo "$line$sep$n = $&level" >> dc_states.txt
+    * operating point with the limit check, at each IREF of the run
+    foreach side $sides
+      let current = 100u*scale*(1 + $side*spread)
+      alter iref dc = $&current
+      set table = dc_states.txt
+      if $side < 0
+        set table = dc_states_low.txt
+      end
+      if $side > 0
+        set table = dc_states_high.txt
+      end
+      op
+      echo "state $n iref $&current"
+      rusage totiter
+      let power = -(i(vcc)*v(vcc) + i(vddl)*v(vddl))
+      let supply = v(vcc)
+      echo "power_$n = $&power" >> $table
+      echo "supply_$n = $&supply" >> $table
+      foreach line codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 sw poli polq
+        let level = v(xdut.$line)
+        echo "$line$sep$n = $&level" >> $table
+      end
+      destroy all
     end
-    destroy all
   end
 end
 .endc

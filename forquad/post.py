@@ -168,12 +168,12 @@ def ps_monitor(folder):
     return {"monitor_error_pct": monitor.monitor_error_pct(measured, received)}
 
 
-def _state_operating_points(folder):
+def _state_operating_points(folder, table="dc_states.txt"):
     lines = ["codeb%d" % code for code in range(control.CODES)] + ["sw", "poli", "polq"]
     names = []
     for state in range(STATES):
         names += ["%s_%02d" % (name, state) for name in ["power", "supply"] + lines]
-    values = read_values(os.path.join(folder, "dc_states.txt"), names)
+    values = read_values(os.path.join(folder, table), names)
 
     checked = _decoded_lines(values)
     power = np.array([values["power_%02d" % state] for state in range(STATES)])
@@ -188,8 +188,21 @@ def _iterations_max(folder):
         return max(newton_iterations(handle.read()))
 
 
+# one table at the nominal IREF, or one each at IREF low and high
+DC_TABLES = (("dc_states.txt",), ("dc_states_low.txt", "dc_states_high.txt"))
+
+
 def ps_dc(folder):
-    return _state_operating_points(folder)
+    present = tuple(name for name in ("dc_states.txt", "dc_states_low.txt", "dc_states_high.txt")
+                    if os.path.isfile(os.path.join(folder, name)))
+    if present not in DC_TABLES:
+        raise MeasurementError("%s holds the state tables %s, expected %s"
+                               % (folder, ", ".join(present) or "none",
+                                  " or ".join(" and ".join(tables) for tables in DC_TABLES)))
+    results = [_state_operating_points(folder, table) for table in present]
+    return {"states_checked": min(result["states_checked"] for result in results),
+            "power_max_mw": max(result["power_max_mw"] for result in results),
+            "newton_iterations_max": results[0]["newton_iterations_max"]}
 
 
 POWERUP_STATE = 21

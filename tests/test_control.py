@@ -95,6 +95,30 @@ def test_ps_dc_known_answer(tmp_path, worst):
     assert figures["power_max_mw"] == pytest.approx(34.0)
 
 
+@pytest.mark.parametrize("worst", ["low", "high"])
+def test_ps_dc_iref_pair_known_answer(tmp_path, worst):
+    for side in ("low", "high"):
+        _states_folder(tmp_path, "dc_states_%s.txt" % side, "power",
+                       power_of=5 if side == worst else None, wrong=40 if side == worst else None)
+    shutil.copy(os.path.join(CASES, "log_iterations.txt"), tmp_path / "run.log")
+    figures = post.run("ps_dc", str(tmp_path))
+    assert figures["states_checked"] == STATES - 1
+    assert figures["power_max_mw"] == pytest.approx(34.0)
+
+
+def test_ps_dc_half_pair_fails(tmp_path):
+    _states_folder(tmp_path, "dc_states_low.txt", "power")
+    with pytest.raises(MeasurementError, match="state tables"):
+        post.run("ps_dc", str(tmp_path))
+
+
+def test_ps_dc_nominal_and_pair_fails(tmp_path):
+    for table in ("dc_states.txt", "dc_states_low.txt", "dc_states_high.txt"):
+        _states_folder(tmp_path, table, "power")
+    with pytest.raises(MeasurementError, match="state tables"):
+        post.run("ps_dc", str(tmp_path))
+
+
 def test_ps_dc_missing_line_fails(tmp_path):
     with pytest.raises(MeasurementError, match="sw_17"):
         post.run("ps_dc", _dc_folder(tmp_path, drop=("sw", 17)))
