@@ -1,10 +1,10 @@
-ps_ac -- 64 states at the level-shifter inputs: device limits, supply power, S21 and S11
+ps_ac -- 64 states at the level-shifter inputs: device limits, supply power, S-parameters
 * ----------------------------------------------------------------------------
 * ps_ac.sp -- 64-state operating-point and small-signal bench
 * ----------------------------------------------------------------------------
 * Each state gets an op of its own for the kit's device-limit check, which
 * ngspice leaves out of the operating point of an sp analysis, and for the
-* supply power. The sp then gives S21 and S11 from 13.5 to 15.5 GHz.
+* supply power. The sp then gives the four S-parameters from 13.5 to 15.5 GHz.
 .include spice/fq_top.sp
 .option warn=1
 
@@ -98,8 +98,10 @@ foreach group 0 1 2 3 4 5 6 7
     rusage totiter
     let s21 = s_2_1
     let s11 = s_1_1
+    let s12 = s_1_2
+    let s22 = s_2_2
     set table = ac_state_{$n}.txt
-    wrdata $table s21 s11
+    wrdata $table s21 s11 s12 s22
     destroy all
   end
 end
