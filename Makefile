@@ -8,7 +8,8 @@ CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.
 CONFIG   := signoff/forquad.toml
 CORNER   ?= tt
 
-.PHONY: all deps logic layout ctrl-sim ac test signoff crossings mismatch30 p1db-iref clean
+.PHONY: all deps logic layout ctrl-sim ac touchstone test signoff crossings mismatch30 p1db-iref \
+        datasheet clean
 
 all: logic layout
 
@@ -78,6 +79,26 @@ deps:
 ac: deps logic layout
 	signoff sim $(CONFIG) ps_ac --corner $(CORNER) --samples 0
 	$(PYTHON) scripts/plot_states.py build/signoff/forquad.sim.ps_ac/spec/ps_ac/$(CORNER) doc/plots $(CORNER)
+
+# One Touchstone file a state for system simulation, from the ps_ac run that
+# `make ac` leaves; the files are not kept in the repository
+PS_AC_RUN ?= build/signoff/forquad.sim.ps_ac/spec/ps_ac/$(CORNER)
+
+touchstone: deps
+	$(PYTHON) -m forquad.touchstone $(PS_AC_RUN) build/touchstone/$(CORNER)
+
+# ----------------------------------------------------------------- datasheet
+# From one whole sign-off run: RUN is the folder holding forquad/ and the drawn
+# blocks' folders, COMMIT and DATE name the run. MON_RANGE, with MON_RANGE_RUN,
+# is the record of the MON range with 1 % monitor error, when there is one.
+
+RUN_COMMAND ?= .ci/run on a clean clone
+
+datasheet: deps
+	@test -n "$(RUN)" -a -n "$(COMMIT)" -a -n "$(DATE)" || \
+	    { echo "datasheet: give RUN=folder COMMIT=hash DATE=yyyy-mm-dd"; exit 1; }
+	$(PYTHON) scripts/datasheet.py $(RUN) --commit $(COMMIT) --date $(DATE) --command "$(RUN_COMMAND)" \
+	    $(if $(MON_RANGE),--mon-range $(MON_RANGE) --mon-range-run "$(MON_RANGE_RUN)")
 
 # ----------------------------------------------------------------- records outside CI
 
