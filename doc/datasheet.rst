@@ -1,6 +1,6 @@
 .. Generated from the sign-off run of commit 2385165 (2026-12-21, .ci/run on
-   a clean clone) by the command below. Do not edit; run it again on a new
-   run folder.
+   a clean clone) by the command below. Do not edit it, but run the command
+   again on a new run folder.
 
    python3 scripts/datasheet.py /work/runs/ci-2385165-signoff --commit 2385165 --date 2026-12-21 --command '.ci/run on a clean clone'
 
@@ -159,10 +159,10 @@ which is common to every state.
 
 VCC and IREF are applied first and VDDL after them, with TEST and RST_N low and
 the phase word no higher than VDDL. While VDDL is at 0 the level shifters hold
-a defined state of their own: CODEB0 to CODEB7 high, so no array device is
-selected, and SW, POLI and POLQ low. Neither control core then receives
-current, and the RF path carries no signal. When VDDL has ramped, the macro
-takes the state of the phase word.
+a defined state of their own, with CODEB0 to CODEB7 high, so that no array
+device is selected, and SW, POLI and POLQ low. Neither control core then
+receives current, and the RF path carries no signal. When VDDL has ramped, the
+macro takes the state of the phase word.
 
 The power-up bench (ps_powerup) holds VCC and IREF up from its operating point,
 keeps VDDL at 0 for 300 ns and then ramps it in 100 ns, with phase word 21
@@ -581,17 +581,17 @@ device generators. The pictures come from the drawing scripts.
 .. figure:: plots/layout_fq_bias.png
    :width: 60%
 
-   Bias arrays (fq_bias): arrays A and B, the balance array and the copies.
+   Bias arrays (fq_bias) with arrays A and B, the balance array and the copies.
 
 .. figure:: plots/layout_fq_swap.png
    :width: 60%
 
-   Swap switch (fq_swap): main and copy DPDT switches.
+   Swap switch (fq_swap) with the main and copy DPDT switches.
 
 .. figure:: plots/layout_fq_vga_pair.png
    :width: 60%
 
-   VGA pair (fq_vga_pair): both VGAs with their control cores.
+   VGA pair (fq_vga_pair) with both VGAs and their control cores.
 
 9. DC test mode
 ================================================================================
@@ -736,22 +736,24 @@ fault on a shared line is seen.
 9.5 Test time
 --------------------------------------------------------------------------------
 
-A code change settles within 200 ns. Each step is given a dwell of 1000 ns: the
+A code change settles within 200 ns. Each step is given a dwell of 1000 ns. The
 MON current is measured no sooner than 200 ns after the TCK edge, which leaves
-800 ns for the measurement. A tester whose current measurement takes longer
-lengthens the dwell to 200 ns plus its measurement time. The 32 steps of both
-passes then take 32 us, plus the supply ramp and the RST_N pulse.
+800 ns for the measurement. With this dwell the 32 steps of both passes take 32
+us, plus the supply ramp, the RST_N pulse and the repeated readings below. A
+tester whose current measurement takes longer lengthens the dwell to 200 ns
+plus its measurement time.
 
-Two steps of each pass settle more slowly than a code change: step 0, after
-TEST rises, and step 8, where MONQ replaces MONI. Both change the channel
-charge of the copy devices on the shared gate line, which the balance array
-does not cover. A hand run of the bias block's code bench at tt, on the
-schematic, gave weight errors of 0.64 % at the end of step 0, 1.4 us after TEST
-rose, and 0.53 % at the end of step 8, against 0.13 % after a code change in
-normal mode (forquad bias notes, Section 5). The copy still follows its VGA
-current there, but the absolute MON current has not settled, so the tester
-repeats the reading at these two steps until two readings agree within its
-accuracy. The settling after these two events was not simulated further.
+Two steps of each pass settle more slowly than a code change. They are step 0,
+where TEST rises in the first pass and MONI replaces MONQ in the second, and
+step 8, where MONQ replaces MONI. These events change the channel charge of the
+copy devices on the shared gate line, which the balance array does not cover. A
+hand run of the bias block's code bench at tt, on the schematic, gave weight
+errors of 0.64 % at the end of step 0, 1.4 us after TEST rose, and 0.53 % at
+the end of step 8, against 0.13 % after a code change in normal mode (forquad
+bias notes, Section 5). The copy still follows its VGA current there, but the
+absolute MON current has not settled, so the tester repeats the reading at
+these two steps until two readings agree within its accuracy. The settling
+after these two events was not simulated further.
 
 9.6 MON voltage range
 --------------------------------------------------------------------------------

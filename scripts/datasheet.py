@@ -4,14 +4,7 @@
 # ----------------------------------------------------------------------------
 """Write the forquad datasheet and its plots from one sign-off run folder.
 
-    datasheet.py RUN --commit SHA --date YYYY-MM-DD --command TEXT
-                 [--mon-range FILE --mon-range-run TEXT]
-                 [--config signoff/forquad.toml] [--doc doc/datasheet.rst] [--plots doc/plots]
-
-RUN holds one folder a configuration (forquad and each drawn block), with
-spec/values.csv and report.json as the sign-off run left them. FILE holds
-'mon_low_v = number' and 'mon_high_v = number', the MON range over which the
-monitor error stays within 1 %, and TEXT names the run that made it.
+    datasheet.py RUN --commit SHA --date YYYY-MM-DD --command TEXT [--mon-range FILE ...]
 """
 
 import argparse
@@ -587,7 +580,7 @@ def document(context):
     add = collector(parts)
 
     note = textwrap.fill("Generated from the sign-off run of commit %s (%s, %s) by the command "
-                         "below. Do not edit; run it again on a new run folder."
+                         "below. Do not edit it, but run the command again on a new run folder."
                          % (run["commit"], run["date"], run["command"]),
                          width=76, initial_indent=".. ", subsequent_indent="   ")
     add("%s\n\n   %s" % (note, context["command_line"]))
@@ -644,8 +637,8 @@ def document(context):
     reached = [figure.value for figure in needed(figures, "powerup_state_reached")]
     add("VCC and IREF are applied first and VDDL after them, with TEST and RST_N low and the "
         "phase word no higher than VDDL. While VDDL is at 0 the level shifters hold a defined "
-        "state of their own: CODEB0 to CODEB7 high, so no array device is selected, and SW, POLI "
-        "and POLQ low. Neither control core then receives current, and the RF path carries no "
+        "state of their own, with CODEB0 to CODEB7 high, so that no array device is selected, "
+        "and SW, POLI and POLQ low. Neither control core then receives current, and the RF path carries no "
         "signal. When VDDL has ramped, the macro takes the state of the phase word.")
     add("The power-up bench (ps_powerup) holds VCC and IREF up from its operating point, keeps "
         "VDDL at 0 for 300 ns and then ramps it in 100 ns, with phase word 21 following VDDL. "
@@ -823,16 +816,17 @@ def tester_section(context):
         "seen.")
 
     add(heading("9.5 Test time", "-"))
-    add("A code change settles within %d ns. Each step is given a dwell of %d ns: the MON "
+    add("A code change settles within %d ns. Each step is given a dwell of %d ns. The MON "
         "current is measured no sooner than %d ns after the TCK edge, which leaves %d ns for the "
-        "measurement. A tester whose current measurement takes longer lengthens the dwell to %d "
-        "ns plus its measurement time. The %d steps of both passes then take %.0f us, plus the "
-        "supply ramp and the RST_N pulse."
-        % (SETTLE_NS, DWELL_NS, SETTLE_NS, DWELL_NS - SETTLE_NS, SETTLE_NS, monitor.STEPS,
-           monitor.STEPS * DWELL_NS / 1000))
-    add("Two steps of each pass settle more slowly than a code change: step 0, after TEST rises, "
-        "and step 8, where MONQ replaces MONI. Both change the channel charge of the copy "
-        "devices on the shared gate line, which the balance array does not cover. A hand run of "
+        "measurement. With this dwell the %d steps of both passes take %.0f us, plus the supply "
+        "ramp, the RST_N pulse and the repeated readings below. A tester whose current "
+        "measurement takes longer lengthens the dwell to %d ns plus its measurement time."
+        % (SETTLE_NS, DWELL_NS, SETTLE_NS, DWELL_NS - SETTLE_NS, monitor.STEPS,
+           monitor.STEPS * DWELL_NS / 1000, SETTLE_NS))
+    add("Two steps of each pass settle more slowly than a code change. They are step 0, where "
+        "TEST rises in the first pass and MONI replaces MONQ in the second, and step 8, where "
+        "MONQ replaces MONI. These events change the channel charge of the copy devices on the "
+        "shared gate line, which the balance array does not cover. A hand run of "
         "the bias block's code bench at tt, on the schematic, gave weight errors of 0.64 % at "
         "the end of step 0, 1.4 us after TEST rose, and 0.53 % at the end of step 8, against "
         "0.13 % after a code change in normal mode (forquad bias notes, Section 5). The copy "
@@ -887,9 +881,9 @@ PLOTS = [
 ]
 
 DRAWN = {
-    "fq_bias": "Bias arrays (fq_bias): arrays A and B, the balance array and the copies.",
-    "fq_swap": "Swap switch (fq_swap): main and copy DPDT switches.",
-    "fq_vga_pair": "VGA pair (fq_vga_pair): both VGAs with their control cores.",
+    "fq_bias": "Bias arrays (fq_bias) with arrays A and B, the balance array and the copies.",
+    "fq_swap": "Swap switch (fq_swap) with the main and copy DPDT switches.",
+    "fq_vga_pair": "VGA pair (fq_vga_pair) with both VGAs and their control cores.",
 }
 
 FAULTS = [
@@ -971,8 +965,9 @@ def main(argv):
     parser.add_argument("--commit", required=True)
     parser.add_argument("--date", required=True)
     parser.add_argument("--command", required=True, help="how the run was made")
-    parser.add_argument("--mon-range", help="record of the MON range with 1 %% monitor error")
-    parser.add_argument("--mon-range-run", help="the run that made the MON range record")
+    parser.add_argument("--mon-range", help="record of the MON range with 1 %% monitor error, "
+                        "lines 'mon_low_v = number' and 'mon_high_v = number'")
+    parser.add_argument("--mon-range-run", help="the run that made the --mon-range record")
     parser.add_argument("--config", default="signoff/forquad.toml")
     parser.add_argument("--doc", default="doc/datasheet.rst")
     parser.add_argument("--plots", default="doc/plots")
