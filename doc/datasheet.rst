@@ -17,8 +17,7 @@ every bias state without RF equipment. All errors are untrimmed, and there is
 no calibration.
 
 Every figure of this datasheet comes from the sign-off run of commit 2385165,
-made on 2026-12-21 by .ci/run on a clean clone, unless its table says
-otherwise.
+made on 2026-12-21 by .ci/run on a clean clone, unless the text says otherwise.
 
 1. Description
 ================================================================================

@@ -593,7 +593,7 @@ def document(context):
         "equipment. All errors are untrimmed, and there is no calibration."
         % (BAND_HZ[0] / 1e9, BAND_HZ[1] / 1e9, STATES, STEP_DEG / 2))
     add("Every figure of this datasheet comes from the sign-off run of commit %s, made on %s by "
-        "%s, unless its table says otherwise." % (run["commit"], run["date"], run["command"]))
+        "%s, unless the text says otherwise." % (run["commit"], run["date"], run["command"]))
 
     # description
     add(heading("1. Description", "="))
