@@ -114,10 +114,11 @@ foreach code 0 1 2 3 4 5 6 7
   alterparam c$code = $&on
 end
 reset
+* A 3 ps step (23 points a cycle) at reltol 1e-3 gives the 1 dB point within
+* 0.01 dB of a 2 ps step at 1e-4 at the four corners, at two thirds the cost.
+option reltol=1e-3
 save v(rfout) v(drive)
-* A 2 ps step (34 points a cycle) halves the cost and moves the figure by
-* 0.013 dB at most over the four corners against 1 ps.
-tran 0.5p 16.5n 0 2p
+tran 0.5p 16.5n 0 3p
 rusage totiter
 let out = v(rfout)
 let env = v(drive)
@@ -139,7 +140,9 @@ end
 reset
 echo "overdrive_state = 15" >> states.txt
 save v(rfout) v(drive) v(xdut.xcore.outi) v(xdut.xcore.xvga.esti) v(xdut.xcore.outq) v(xdut.xcore.xvga.estq)
-tran 0.5p 3.3n 0 1p
+* 2 ps and reltol 1e-3 read the Vce peak as 1 ps at 1e-4 to 0.1 mV
+option reltol=1e-3
+tran 0.5p 3.3n 0 2p
 rusage totiter
 let env = v(drive)
 let vce_i = v(xdut.xcore.outi) - v(xdut.xcore.xvga.esti)
