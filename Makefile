@@ -8,7 +8,7 @@ CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.
 CONFIG   := signoff/forquad.toml
 CORNER   ?= tt
 
-.PHONY: all deps logic layout ctrl-sim ac test signoff crossings mismatch30 p1db-iref clean
+.PHONY: all deps logic layout ctrl-sim ac test signoff crossings mismatch30 p1db-iref model-records clean
 
 all: logic layout
 
@@ -94,6 +94,19 @@ mismatch30: deps logic layout
 
 p1db-iref: deps logic layout
 	signoff sim -j 2 $(CONFIG) ps_p1db --corner ff_cold --samples 0 --at iref_scale=0.9,1.1 --out build/p1db_iref
+
+# The model's 64 states from 12 to 17 GHz at the four corners, from the block
+# runs of each corner, as build/model/states_CORNER.csv and band_CORNER.csv
+MODEL_CORNERS := tt,ss_cold,ss_hot,ff_cold
+comma         := ,
+
+model-records: deps logic layout
+	signoff sim -j $(JOBS) $(CONFIG) model_band --corner $(MODEL_CORNERS) --samples 0 --out build/model_band
+	mkdir -p build/model
+	for corner in $(subst $(comma), ,$(MODEL_CORNERS)); do \
+	    cp build/model_band/spec/model_band/$$corner/model_band.csv build/model/states_$$corner.csv && \
+	    cp build/model_band/spec/model_band/$$corner/model_band_summary.csv build/model/band_$$corner.csv || exit 1; \
+	done
 
 test: deps
 	$(PYTHON) -m pytest -q tests

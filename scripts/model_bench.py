@@ -6,7 +6,7 @@
 
     python3 scripts/model_bench.py compare    block runs, model, 64 macro states
     python3 scripts/model_bench.py fit        block runs and the model alone
-    python3 scripts/model_bench.py records    block runs from 12 to 17 GHz, states.csv
+    python3 scripts/model_bench.py records    block runs from 12 to 17 GHz, model_band.csv
 
 It is the command of the signoff benches model, model_fit and model_band, and
 works in $SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Any ngspice
@@ -40,6 +40,17 @@ BANDS = {"compare": (13.5e9, 15.5e9, 11), "fit": (13.5e9, 15.5e9, 11), "records"
 
 # ---------------------------------------------------------------- decks
 
+def _guess_lines(root, name):
+    with open(os.path.join(root, name)) as handle:
+        lines = handle.read().replace("\n+", " ").splitlines()
+    for line in lines:
+        include = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if include:
+            yield from _guess_lines(root, include.group(1))
+        else:
+            yield line
+
+
 def block_guesses(root):
     """Start levels of the block decks, from those of fq_shifted with the core's prefix off.
 
@@ -47,33 +58,20 @@ def block_guesses(root):
     nodes that the block decks do not hold.
     """
     lines, kept = [], 0
-    for name in (GUESS,):
-        with open(os.path.join(root, name)) as handle:
-            text = handle.read().replace("\n+", " ")
-        for line in text.splitlines():
-            include = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
-            if include:
-                with open(os.path.join(root, include.group(1))) as handle:
-                    text += "\n" + handle.read()
-        for line in text.splitlines():
-            words = line.split(None, 1)
-            if not words or words[0].lower() not in (".param", ".nodeset"):
-                continue
-            if words[0].lower() == ".param":
-                lines.append(line)
-                continue
-            for node, value in re.findall(r"v\(([^)]+)\)\s*=\s*(\{[^}]*\}|\S+)", line):
-                node = node.lower()
-                if node == "iref":
-                    local = node
-                elif node.startswith(CORE_PREFIX):
-                    local = node[len(CORE_PREFIX):]
-                else:
-                    continue
-                top = local.split(".")[0]
-                if (top in INSTANCES and "." in local) or local in NETS:
-                    lines.append(".nodeset v(%s)=%s" % (local, value))
-                    kept += 1
+    for line in _guess_lines(root, GUESS):
+        words = line.split(None, 1)
+        if not words or words[0].lower() not in (".param", ".nodeset"):
+            continue
+        if words[0].lower() == ".param":
+            lines.append(line)
+            continue
+        for node, value in re.findall(r"v\(([^)]+)\)\s*=\s*(\{[^}]*\}|\S+)", line):
+            node = node.lower()
+            local = node[len(CORE_PREFIX):] if node.startswith(CORE_PREFIX) else node
+            top = local.split(".")[0]
+            if (top in INSTANCES and "." in local) or local in NETS:
+                lines.append(".nodeset v(%s)=%s" % (local, value))
+                kept += 1
     if kept < 100:
         raise MeasurementError("%s gave only %d start levels for the block decks" % (GUESS, kept))
     return "\n".join(["* start levels of fq_shifted for the block decks, written by scripts/model_bench.py"]
@@ -140,6 +138,15 @@ def compare(root, folder):
 def records(root, folder):
     blocks, gains, figures = fit(root, folder, BANDS["records"])
     write_states(os.path.join(folder, "model_band.csv"), blocks.frequency, gains)
+    rms_phase, max_phase = phase.rms_phase_error(gains), phase.max_phase_error(gains)
+    rms_gain, mean = phase.rms_gain_error(gains), phase.mean_gain(gains)
+    with open(os.path.join(folder, "model_band_summary.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["frequency_hz", "rms_phase_error_deg", "max_phase_error_deg",
+                         "rms_gain_error_db", "mean_gain_db"])
+        for index, value in enumerate(blocks.frequency):
+            writer.writerow(["%.6g" % value, "%.4f" % rms_phase[index], "%.4f" % max_phase[index],
+                             "%.4f" % rms_gain[index], "%.4f" % mean[index]])
     return figures
 
 
@@ -155,7 +162,8 @@ def write_states(path, frequency, gains, macro=None):
                 row = [state, "%.6g" % value, "%.4f" % (20 * np.log10(abs(gain))),
                        "%.4f" % np.degrees(np.angle(gain)), "%.4f" % errors[state, index]]
                 if macro is not None:
-                    row += ["%.4f" % (20 * np.log10(abs(macro[state]))), "%.4f" % np.degrees(np.angle(macro[state]))]
+                    row += ["%.4f" % (20 * np.log10(abs(macro[state]))),
+                            "%.4f" % np.degrees(np.angle(macro[state]))]
                 writer.writerow(row)
 
 
