@@ -8,7 +8,8 @@ model_blocks -- bias arrays, swap switch and VGA pair with their loads at the 16
 * transfers from that one operating point. Ports 1 and 2 drive the VGA
 * inputs from 50 ohm through 100 pF, so the input voltage follows from their
 * own S-parameters. Ports 3 and 4 are 1 Gohm ports on the VGA outputs: they
-* sense the output voltage and, driven, act as current sources.
+* sense the output voltage and, driven, act as current sources. The port
+* impedances and the 100 pF are those that forquad/model.py reads them with.
 .include model_head.inc
 .include blocks_guess.inc
 .include benches/model/loads.inc
