@@ -37,6 +37,26 @@
 .nodeset v(xdut.moni)={vdd*mi}  v(xdut.monib)={vdd*(1-mi)}  v(xdut.xls12.u)={vdd*mi}  v(xdut.xls12.v)={vdd*(1-mi)}
 .nodeset v(xdut.monq)={vdd*mq}  v(xdut.monqb)={vdd*(1-mq)}  v(xdut.xls13.u)={vdd*mq}  v(xdut.xls13.v)={vdd*(1-mq)}
 
+* input complements and mirror gates of the level shifters; the gate of the
+* conducting half sits lsa below VCC and the other lsi below it, fitted to
+* vp and tc over the four corners within 7 mV. Without these the operating
+* point takes 25 to 44 Newton iterations, with them 18 to 19.
+.param lsa = {0.5599 + 0.1114*vp - 0.000735*(tc-27)}  lsi = {1.3801 - 0.4706*vp - 0.002538*(tc-27)}
+.nodeset v(xdut.xls0.an)={vddl*(1-c0)}  v(xdut.xls0.du)={vdd-c0*lsa-(1-c0)*lsi}  v(xdut.xls0.dv)={vdd-(1-c0)*lsa-c0*lsi}
+.nodeset v(xdut.xls1.an)={vddl*(1-c1)}  v(xdut.xls1.du)={vdd-c1*lsa-(1-c1)*lsi}  v(xdut.xls1.dv)={vdd-(1-c1)*lsa-c1*lsi}
+.nodeset v(xdut.xls2.an)={vddl*(1-c2)}  v(xdut.xls2.du)={vdd-c2*lsa-(1-c2)*lsi}  v(xdut.xls2.dv)={vdd-(1-c2)*lsa-c2*lsi}
+.nodeset v(xdut.xls3.an)={vddl*(1-c3)}  v(xdut.xls3.du)={vdd-c3*lsa-(1-c3)*lsi}  v(xdut.xls3.dv)={vdd-(1-c3)*lsa-c3*lsi}
+.nodeset v(xdut.xls4.an)={vddl*(1-c4)}  v(xdut.xls4.du)={vdd-c4*lsa-(1-c4)*lsi}  v(xdut.xls4.dv)={vdd-(1-c4)*lsa-c4*lsi}
+.nodeset v(xdut.xls5.an)={vddl*(1-c5)}  v(xdut.xls5.du)={vdd-c5*lsa-(1-c5)*lsi}  v(xdut.xls5.dv)={vdd-(1-c5)*lsa-c5*lsi}
+.nodeset v(xdut.xls6.an)={vddl*(1-c6)}  v(xdut.xls6.du)={vdd-c6*lsa-(1-c6)*lsi}  v(xdut.xls6.dv)={vdd-(1-c6)*lsa-c6*lsi}
+.nodeset v(xdut.xls7.an)={vddl*(1-c7)}  v(xdut.xls7.du)={vdd-c7*lsa-(1-c7)*lsi}  v(xdut.xls7.dv)={vdd-(1-c7)*lsa-c7*lsi}
+.nodeset v(xdut.xls8.an)={vddl*(1-sw)}  v(xdut.xls8.du)={vdd-sw*lsa-(1-sw)*lsi}  v(xdut.xls8.dv)={vdd-(1-sw)*lsa-sw*lsi}
+.nodeset v(xdut.xls9.an)={vddl*(1-pi)}  v(xdut.xls9.du)={vdd-pi*lsa-(1-pi)*lsi}  v(xdut.xls9.dv)={vdd-(1-pi)*lsa-pi*lsi}
+.nodeset v(xdut.xls10.an)={vddl*(1-pq)}  v(xdut.xls10.du)={vdd-pq*lsa-(1-pq)*lsi}  v(xdut.xls10.dv)={vdd-(1-pq)*lsa-pq*lsi}
+.nodeset v(xdut.xls11.an)={vddl*(1-me)}  v(xdut.xls11.du)={vdd-me*lsa-(1-me)*lsi}  v(xdut.xls11.dv)={vdd-(1-me)*lsa-me*lsi}
+.nodeset v(xdut.xls12.an)={vddl*(1-mi)}  v(xdut.xls12.du)={vdd-mi*lsa-(1-mi)*lsi}  v(xdut.xls12.dv)={vdd-(1-mi)*lsa-mi*lsi}
+.nodeset v(xdut.xls13.an)={vddl*(1-mq)}  v(xdut.xls13.du)={vdd-mq*lsa-(1-mq)*lsi}  v(xdut.xls13.dv)={vdd-(1-mq)*lsa-mq*lsi}
+
 * reference and bias outputs, fitted to vdd and tc over the four corners
 .nodeset v(iref)={2.1926-0.4581*vp-0.000119*(tc-27)}  v(xdut.xcore.xbias.mirror)={-2.1677+vdd+0.4543*vp+0.000406*(tc-27)}  v(xdut.xcore.xbias.cascode)={-3.5192+vdd+0.8068*vp+0.000321*(tc-27)}  v(xdut.xcore.xbias.refdrain)={-0.5165+vdd+0.0235*vp+0.000511*(tc-27)}
 .nodeset v(xdut.xcore.xbias.mid0)={-0.6995+vdd+0.1182*vp-0.000101*(tc-27)}  v(xdut.xcore.xbias.mid1)={-0.6995+vdd+0.1182*vp-0.000101*(tc-27)}  v(xdut.xcore.xbias.mid2)={-0.6995+vdd+0.1182*vp-0.000101*(tc-27)}  v(xdut.xcore.xbias.mid3)={-0.6995+vdd+0.1182*vp-0.000101*(tc-27)}
