@@ -64,29 +64,36 @@
 .nodeset v(xdut.xcore.ia)={-0.1619+vdd-0.1541*vp+0.000111*(tc-27)}  v(xdut.xcore.ib)={-0.3134+vdd-0.1235*vp-0.000086*(tc-27)}  v(xdut.xcore.ctrli)={-0.2436+vdd-0.1277*vp+0.000088*(tc-27)}  v(xdut.xcore.ctrlq)={-0.3689+vdd-0.1053*vp-0.000103*(tc-27)}
 .nodeset v(xdut.xcore.xbias.monenb)={vdd*(1-me)}
 
-* array drains, the selected one below VCC and the others at it
-.nodeset v(xdut.xcore.xbias.da0)={vdd-0.45*c0}  v(xdut.xcore.xbias.db0)={vdd-0.7*c0}  v(xdut.xcore.xbias.dac0)={vdd-0.4*ma*c0}  v(xdut.xcore.xbias.dbc0)={vdd-0.4*mb*c0}
-.nodeset v(xdut.xcore.xbias.da1)={vdd-0.45*c1}  v(xdut.xcore.xbias.db1)={vdd-0.7*c1}  v(xdut.xcore.xbias.dac1)={vdd-0.4*ma*c1}  v(xdut.xcore.xbias.dbc1)={vdd-0.4*mb*c1}
-.nodeset v(xdut.xcore.xbias.da2)={vdd-0.45*c2}  v(xdut.xcore.xbias.db2)={vdd-0.7*c2}  v(xdut.xcore.xbias.dac2)={vdd-0.4*ma*c2}  v(xdut.xcore.xbias.dbc2)={vdd-0.4*mb*c2}
-.nodeset v(xdut.xcore.xbias.da3)={vdd-0.45*c3}  v(xdut.xcore.xbias.db3)={vdd-0.7*c3}  v(xdut.xcore.xbias.dac3)={vdd-0.4*ma*c3}  v(xdut.xcore.xbias.dbc3)={vdd-0.4*mb*c3}
-.nodeset v(xdut.xcore.xbias.da4)={vdd-0.45*c4}  v(xdut.xcore.xbias.db4)={vdd-0.7*c4}  v(xdut.xcore.xbias.dac4)={vdd-0.4*ma*c4}  v(xdut.xcore.xbias.dbc4)={vdd-0.4*mb*c4}
-.nodeset v(xdut.xcore.xbias.da5)={vdd-0.45*c5}  v(xdut.xcore.xbias.db5)={vdd-0.7*c5}  v(xdut.xcore.xbias.dac5)={vdd-0.4*ma*c5}  v(xdut.xcore.xbias.dbc5)={vdd-0.4*mb*c5}
-.nodeset v(xdut.xcore.xbias.da6)={vdd-0.45*c6}  v(xdut.xcore.xbias.db6)={vdd-0.7*c6}  v(xdut.xcore.xbias.dac6)={vdd-0.4*ma*c6}  v(xdut.xcore.xbias.dbc6)={vdd-0.4*mb*c6}
-.nodeset v(xdut.xcore.xbias.da7)={vdd-0.45*c7}  v(xdut.xcore.xbias.db7)={vdd-0.7*c7}  v(xdut.xcore.xbias.dac7)={vdd-0.4*ma*c7}  v(xdut.xcore.xbias.dbc7)={vdd-0.4*mb*c7}
-.nodeset v(xdut.xcore.xbias.dc0)={vdd-1.0*c0}
-.nodeset v(xdut.xcore.xbias.dc1)={vdd-1.0*c1}
-.nodeset v(xdut.xcore.xbias.dc2)={vdd-1.0*c2}
-.nodeset v(xdut.xcore.xbias.dc3)={vdd-1.0*c3}
-.nodeset v(xdut.xcore.xbias.dc4)={vdd-1.0*c4}
-.nodeset v(xdut.xcore.xbias.dc5)={vdd-1.0*c5}
-.nodeset v(xdut.xcore.xbias.dc6)={vdd-1.0*c6}
-.nodeset v(xdut.xcore.xbias.sac)={vdd-0.44*ma}  v(xdut.xcore.xbias.sbc)={vdd-0.44*mb}
+* array drains, the selected one below VCC and the others at it; a copy
+* routed to MON sits a little above its 1.8 V, and the selected switch of the
+* dump array holds its source a fixed level above its grounded gate
+.nodeset v(xdut.xcore.xbias.da0)={vdd-0.45*c0}  v(xdut.xcore.xbias.db0)={vdd-0.7*c0}  v(xdut.xcore.xbias.dac0)={vdd-ma*c0*(vdd-1.93)}  v(xdut.xcore.xbias.dbc0)={vdd-mb*c0*(vdd-1.84)}
+.nodeset v(xdut.xcore.xbias.da1)={vdd-0.45*c1}  v(xdut.xcore.xbias.db1)={vdd-0.7*c1}  v(xdut.xcore.xbias.dac1)={vdd-ma*c1*(vdd-1.93)}  v(xdut.xcore.xbias.dbc1)={vdd-mb*c1*(vdd-1.84)}
+.nodeset v(xdut.xcore.xbias.da2)={vdd-0.45*c2}  v(xdut.xcore.xbias.db2)={vdd-0.7*c2}  v(xdut.xcore.xbias.dac2)={vdd-ma*c2*(vdd-1.93)}  v(xdut.xcore.xbias.dbc2)={vdd-mb*c2*(vdd-1.84)}
+.nodeset v(xdut.xcore.xbias.da3)={vdd-0.45*c3}  v(xdut.xcore.xbias.db3)={vdd-0.7*c3}  v(xdut.xcore.xbias.dac3)={vdd-ma*c3*(vdd-1.93)}  v(xdut.xcore.xbias.dbc3)={vdd-mb*c3*(vdd-1.84)}
+.nodeset v(xdut.xcore.xbias.da4)={vdd-0.45*c4}  v(xdut.xcore.xbias.db4)={vdd-0.7*c4}  v(xdut.xcore.xbias.dac4)={vdd-ma*c4*(vdd-1.93)}  v(xdut.xcore.xbias.dbc4)={vdd-mb*c4*(vdd-1.84)}
+.nodeset v(xdut.xcore.xbias.da5)={vdd-0.45*c5}  v(xdut.xcore.xbias.db5)={vdd-0.7*c5}  v(xdut.xcore.xbias.dac5)={vdd-ma*c5*(vdd-1.93)}  v(xdut.xcore.xbias.dbc5)={vdd-mb*c5*(vdd-1.84)}
+.nodeset v(xdut.xcore.xbias.da6)={vdd-0.45*c6}  v(xdut.xcore.xbias.db6)={vdd-0.7*c6}  v(xdut.xcore.xbias.dac6)={vdd-ma*c6*(vdd-1.93)}  v(xdut.xcore.xbias.dbc6)={vdd-mb*c6*(vdd-1.84)}
+.nodeset v(xdut.xcore.xbias.da7)={vdd-0.45*c7}  v(xdut.xcore.xbias.db7)={vdd-0.7*c7}  v(xdut.xcore.xbias.dac7)={vdd-ma*c7*(vdd-1.93)}  v(xdut.xcore.xbias.dbc7)={vdd-mb*c7*(vdd-1.84)}
+.nodeset v(xdut.xcore.xbias.dc0)={vdd-c0*(vdd-1.43)}
+.nodeset v(xdut.xcore.xbias.dc1)={vdd-c1*(vdd-1.43)}
+.nodeset v(xdut.xcore.xbias.dc2)={vdd-c2*(vdd-1.43)}
+.nodeset v(xdut.xcore.xbias.dc3)={vdd-c3*(vdd-1.43)}
+.nodeset v(xdut.xcore.xbias.dc4)={vdd-c4*(vdd-1.43)}
+.nodeset v(xdut.xcore.xbias.dc5)={vdd-c5*(vdd-1.43)}
+.nodeset v(xdut.xcore.xbias.dc6)={vdd-c6*(vdd-1.43)}
+.nodeset v(xdut.xcore.xbias.sac)={vdd-ma*(vdd-1.90)}  v(xdut.xcore.xbias.sbc)={vdd-mb*(vdd-1.81)}
 
 * copy path, parked at ground while the monitor is off, IAC and IBC a PMOS
 * threshold above it behind the swap switches; in test mode the copy routed to
 * MON sits just above its 1.8 V and the other one rises to VCC
 .nodeset v(xdut.xcore.iac)={(1-me)*0.7 + ma*1.89 + (me-ma)*vdd}  v(xdut.xcore.ibc)={(1-me)*0.7 + mb*1.89 + (me-mb)*vdd}
 .nodeset v(xdut.xcore.cpi)={me*(mi*1.85 + (1-mi)*vdd)}  v(xdut.xcore.cpq)={me*(mq*1.85 + (1-mq)*vdd)}
+
+* midpoints of the monitor mux's park pairs: at ground unless MONQ opens the
+* I pair's lower device, when each follows its copy output, the unrouted one
+* only to an NMOS threshold below VCC
+.nodeset v(xdut.xcore.xmux.pki)={mq*(vdd-0.71)}  v(xdut.xcore.xmux.pkq)={mq*1.80}
 
 * VGA pair: the nodes that a PMOS device sets and the control cores
 .nodeset v(xdut.xcore.xvga.cei)={-1.1173+vdd-0.0747*vp+0.001209*(tc-27)}  v(xdut.xcore.xvga.esti)={-1.2307+vdd-0.0586*vp+0.000870*(tc-27)}  v(xdut.xcore.xvga.ed1i)={-1.0779+vdd-0.0852*vp+0.001250*(tc-27)}  v(xdut.xcore.xvga.ed2i)={-1.1067+vdd-0.0776*vp+0.001221*(tc-27)}  v(xdut.xcore.xvga.b2i)={-0.3020+vdd-0.1233*vp-0.000053*(tc-27)}  v(xdut.xcore.xvga.pgi)={-2.2145+vdd+0.4601*vp+0.000337*(tc-27)}
