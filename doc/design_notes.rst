@@ -459,3 +459,67 @@ forquad design review, Section 5, with their cause and fix.
        the logic supply vddl of that process. At the four corners nothing
        changes; state 48 at ff_hot_lowv then converges by gmin stepping.
 
+
+7. Run time with the model and the test mode
+================================================================================
+
+The model and test-mode benches had to fit into the CPU budget of CI, which
+the macro's state benches already nearly filled. The table lists the failures
+met on the way, with their cause and fix. A reset of the macro deck costs
+about 0.57 s and an operating point about 0.45 s at tt (ten resets, and 16
+states, of the ps_dc deck run alone), so both the number of resets and the
+iterations of each operating point count.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A DC sweep of one state index through behavioural control sources,
+       each state starting from the solution of the one before, was tried
+       in place of a reset and a cold operating point per state. Newton
+       fell back to gmin stepping at about one state in six, and with the
+       controls ramped in steps of 0.05 VDDL it still did; the sweep then
+       stopped with the transient op failing (ps_dc deck at tt).
+     - Not isolated. A code change moves the level-shifter outputs and the
+       array drains by volts, and the PSP devices have no voltage limiting.
+     - None. Each state keeps its own reset.
+   * - Changing the swap and polarity sources inside one reset, so that
+       eight states shared it, converged directly at tt in 40 to 47
+       iterations, took 73 at ss_hot and fell back to gmin stepping in most
+       states at ff_cold.
+     - The level shifters of SWAP, POLI and POLQ then start without levels
+       of their own state.
+     - None. The reset saved less than the extra iterations cost, even at
+       tt.
+   * - Taking the MONI and the MONQ step of one code from one reset in
+       ps_monitor sent every MONQ step at ff_cold to gmin stepping (1600 to
+       2400 iterations).
+     - The copy path starts from the levels of the MONI step.
+     - None. ps_monitor keeps one reset a step.
+   * - Every operating point took 25 to 45 Newton iterations, and the
+       solution itself as the start of the 409 nets of the RF path still
+       gave 26 at tt.
+     - The input complements and mirror gates of the level shifters had no
+       start level. The solution on the 70 level-shifter nets alone gave
+       19 iterations, on every net of the macro 13.
+     - Start levels for those nets in benches/fq_shifted_guess.inc, fitted
+       to vp and the temperature within 7 mV at the four corners. ps_ac
+       then takes 18 to 20 iterations at tt, ss_hot and ff_cold (45 before
+       at ss_hot) with every figure unchanged in its printed digits.
+   * - The MONQ steps of ps_monitor still took 28 to 30 iterations, the
+       MONI steps 17 to 19 (ff_cold).
+     - The midpoints of the monitor mux's park pairs had no start level,
+       and with MONQ high they follow the copy outputs.
+     - Start levels for the two midpoints: every step takes 17 to 19
+       iterations, monitor error unchanged.
+   * - At ff_cold with IREF 10 % high, three states of code 5 with SWAP high
+       (words 10, 21 and 42) fall back to gmin stepping in ps_dc (675 to
+       2481 iterations). The run of commit 2385165 showed four such states.
+     - The start levels are fitted at the nominal IREF. With the solution's
+       own thermal-node levels for the VGA pair the first of them converges
+       directly in 28 iterations.
+     - Not fixed. The row holds, and the fall-backs cost about 30 s of CPU
+       in that one run.
