@@ -102,7 +102,7 @@ make test
 
 The sign-off run, which CI makes on every landing, is `signoff run` on each configuration in signoff/: fq_bias.toml, fq_swap.toml and fq_vga_pair.toml for the three drawn blocks (DRC, LVS, extraction and one row on the block alone), then forquad.toml for the macro. The macro configuration runs every bench at the corners tt, ss_cold, ss_hot and ff_cold, with eight fixed-seed mismatch samples at tt where the specification asks for them, simulates the bias arrays, the swap switch and the VGA pair from their extracted layouts, and holds each figure to the specification. The project needs the `signoff` command for this, as installed on the development machines. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending, which CI prints.
 
-`make layout` draws the bias arrays, the swap switch and the VGA pair from their scripts under layout/ (Magic, and KLayout for the bias block's two resistors and the VGA's steering units), extracts them with `signoff extract` and merges the parallel fingers of each extracted netlist (scripts/merge_parallel.py) into the netlists that the macro benches simulate. It also writes the start levels of the HBT thermal nodes for those netlists (scripts/guess_thermal.py), which benches/fq_shifted_guess.inc includes. Three records are too long for CI and are make targets: `make crossings` (block benches at the crossings of the ranges, tables in doc/crossings_tables.rst), `make mismatch30` (ps_ac at tt over 30 samples with the project's own seeds) and `make p1db-iref` (ps_p1db at ff_cold with IREF 10 % low and high).
+`make layout` draws the bias arrays, the swap switch and the VGA pair from their scripts under layout/ (Magic, and KLayout for the bias block's two resistors and the VGA's steering units), extracts them with `signoff extract` and merges the parallel fingers of each extracted netlist (scripts/merge_parallel.py) into the netlists that the macro benches simulate. It also writes the start levels of the HBT thermal nodes for those netlists (scripts/guess_thermal.py), which benches/fq_shifted_guess.inc includes. Four records are too long for CI and are make targets: `make crossings` (block benches at the crossings of the ranges, tables in doc/crossings_tables.rst), `make mismatch30` (ps_ac at tt over 30 samples with the project's own seeds), `make p1db-iref` (ps_p1db at ff_cold with IREF 10 % low and high) and `make model-records` (the model's 64 states from 12 to 17 GHz at the four corners, from the block runs of each corner, in build/model). `make touchstone` writes one Touchstone file a state from the ps_ac run that `make ac` leaves (build/touchstone, not kept in the repository), and `make datasheet RUN=folder COMMIT=hash DATE=date` regenerates doc/datasheet.rst and its plots from the folder of one whole sign-off run.
 
 Python packages come from PyPI (numpy, scipy, pytest, matplotlib); ngspice, Yosys, Icarus Verilog, OpenROAD-flow-scripts and the IHP SG13G2 kit under PDK_ROOT must be installed.
 
@@ -114,15 +114,15 @@ The tree holds the following.
 |---|---|
 | spice/ | one subcircuit per block, and fq_core and fq_top above them |
 | rtl/, tb/ | control logic in SystemVerilog and its self-checking bench |
-| scripts/ | synthesis script, netlist writer for the logic, plot script, finger merge of extracted netlists, crossing tables |
+| scripts/ | synthesis script, netlist writer for the logic, plot script, finger merge of extracted netlists, crossing tables, model bench command, datasheet generator |
 | layout/ | one drawing script per drawn block, layout plot script |
 | flow/ | OpenROAD flow settings and timing script for the logic |
-| benches/ | macro benches (ps_ac, ps_p1db, ps_stab, ps_settle, ps_monitor, ps_power, ps_dc, ps_powerup) |
+| benches/ | macro benches (ps_ac, ps_p1db, ps_stab, ps_settle, ps_monitor, ps_power, ps_dc, ps_powerup), the model's block and state decks in benches/model |
 | benches/blocks/ | block benches and their signoff configurations |
-| forquad/ | measurement code that turns ngspice output into figures |
+| forquad/ | measurement code that turns ngspice output into figures, the complex-gain model, the Touchstone writer |
 | tests/ | known-answer tests, test cases and planted faults |
 | signoff/ | sign-off configurations (macro and drawn blocks), locked limits and the pending list |
-| doc/ | design review, design notes, crossing runs, block and layout notes, plots |
+| doc/ | datasheet, design review, design notes, crossing runs, block, layout and model notes, plots |
 
 ## 5. Run time
 
