@@ -8,7 +8,7 @@ CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.
 CONFIG   := signoff/forquad.toml
 CORNER   ?= tt
 
-.PHONY: all deps logic layout ctrl-sim ac test signoff crossings mismatch30 p1db-iref clean
+.PHONY: all deps logic layout ctrl-sim ac test signoff crossings mismatch30 p1db-iref monrange clean
 
 all: logic layout
 
@@ -94,6 +94,13 @@ mismatch30: deps logic layout
 
 p1db-iref: deps logic layout
 	signoff sim -j 2 $(CONFIG) ps_p1db --corner ff_cold --samples 0 --at iref_scale=0.9,1.1 --out build/p1db_iref
+
+# MON voltage range of the monitor within 1 %, one CSV for the datasheet; a
+# corner that fails is written as such
+monrange: deps logic layout
+	-signoff sim -j 2 benches/monrange.toml ps_monrange --corner tt,ss_cold,ss_hot,ff_cold \
+	    --samples 0 --out build/monrange
+	$(PYTHON) scripts/monrange.py build/monrange build/monrange.csv tt ss_cold ss_hot ff_cold
 
 test: deps
 	$(PYTHON) -m pytest -q tests

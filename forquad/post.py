@@ -16,7 +16,7 @@ import sys
 import numpy as np
 
 from . import BAND_HZ, CENTRE_HZ, STATES, MeasurementError
-from . import compression, control, monitor, phase, twoport
+from . import compression, control, monitor, phase, testmode, twoport
 from .ngspice import check_log, newton_iterations, read_table, read_values
 
 FREQUENCY_TOLERANCE_HZ = 1e3
@@ -239,8 +239,90 @@ def ps_settle(folder):
     return {"ringing_db": phase.worst(ratios)[0]}
 
 
+def _testmode_run(folder):
+    table = read_table(os.path.join(folder, "testmode.txt"))
+    for name in ["imon", "ictrli", "ictrlq", "vcefi", "vcefq"] + testmode.LINES:
+        if name not in table:
+            raise MeasurementError("testmode.txt lacks column %s" % name)
+    schedule = read_values(os.path.join(folder, "schedule.txt"), ["first_change", "dwell", "word"])
+    word = schedule["word"]
+    if word != int(word):
+        raise MeasurementError("phase word %r is not a whole number" % word)
+    return table, schedule["first_change"], schedule["dwell"], int(word)
+
+
+def ps_testmode(folder):
+    table, first, dwell, word = _testmode_run(folder)
+    time = table["time"]
+    errors = testmode.monitor_errors(time, table["imon"], table["ictrli"], table["ictrlq"], first, dwell)
+    settle = [testmode.settle_time(time, table["imon"], start, end)
+              for _, start, end in testmode.dwell_windows(first, dwell)]
+    lines = {name: table[name] for name in testmode.LINES}
+    worst, step = phase.worst(np.abs(errors))
+    return {"monitor_error_pct": worst,
+            "monitor_error_step": step,
+            "steps_checked": testmode.steps_decoded(time, lines, first, dwell, word),
+            "settle_ns": max(settle) * 1e9,
+            "follower_vce_max_v": float(max(table["vcefi"].max(), table["vcefq"].max()))}
+
+
+def ps_modechange(folder):
+    table = read_table(os.path.join(folder, "modechange.txt"))
+    for name in ["imon", "ictrli", "ictrlq"] + testmode.LINES:
+        if name not in table:
+            raise MeasurementError("modechange.txt lacks column %s" % name)
+    schedule = read_values(os.path.join(folder, "schedule.txt"), ["enter", "dwell", "word"])
+    word = schedule["word"]
+    if word != int(word):
+        raise MeasurementError("phase word %r is not a whole number" % word)
+    lines = {name: table[name] for name in testmode.LINES}
+    ok, change = testmode.mode_change(table["time"], lines, table["ictrli"], table["ictrlq"],
+                                      schedule["enter"], schedule["dwell"], int(word))
+    return {"state_ok": ok, "return_change_pct": change}
+
+
+MONRANGE_STEPS = (0, 7, 8, 15)
+
+
+def ps_monrange(folder):
+    columns = []
+    levels = None
+    for step in MONRANGE_STEPS:
+        parts = []
+        for sweep in ("down", "up"):
+            table = read_table(os.path.join(folder, "monrange_%d_%s.txt" % (step, sweep)))
+            for name in ("mon", "vga"):
+                if name not in table:
+                    raise MeasurementError("monrange_%d_%s.txt lacks column %s" % (step, sweep, name))
+            level = table[next(iter(table))]
+            if np.any(table["vga"] <= 0):
+                raise MeasurementError("step %d: a VGA current is not positive" % step)
+            parts.append((level, (table["mon"] - table["vga"]) / table["vga"] * 100.0))
+        (down, error_down), (up, error_up) = parts
+        if down[0] != up[0]:
+            raise MeasurementError("step %d: the two sweeps start apart" % step)
+        swept = np.concatenate([down[::-1], up[1:]])
+        if levels is None:
+            levels = swept
+        elif swept.shape != levels.shape or not np.allclose(swept, levels, rtol=0, atol=1e-9):
+            raise MeasurementError("step %d sweeps other MON levels" % step)
+        columns.append(np.concatenate([error_down[::-1], error_up[1:]]))
+    errors = np.stack(columns, axis=1)
+    low, high = testmode.mon_range(levels, errors)
+
+    with open(os.path.join(folder, "monrange.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["mon_v"] + ["error_step%d_pct" % step for step in MONRANGE_STEPS])
+        for level, row in zip(levels, errors):
+            writer.writerow(["%.4f" % (round(level, 6) + 0.0)] + ["%.4f" % value for value in row])
+    nominal = int(np.argmin(np.abs(levels - 1.8)))
+    return {"mon_low_v": round(low, 6), "mon_high_v": round(high, 6),
+            "error_at_1v8_pct": float(np.max(np.abs(errors[nominal])))}
+
+
 BENCHES = {"ps_ac": ps_ac, "ps_dc": ps_dc, "ps_powerup": ps_powerup, "ps_settle": ps_settle, "ps_stab": ps_stab, "ps_p1db": ps_p1db,
-           "ps_power": ps_power, "ps_monitor": ps_monitor}
+           "ps_power": ps_power, "ps_monitor": ps_monitor, "ps_testmode": ps_testmode,
+           "ps_modechange": ps_modechange, "ps_monrange": ps_monrange}
 
 
 def run(bench, folder):
