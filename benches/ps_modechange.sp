@@ -7,8 +7,8 @@ ps_modechange -- normal mode into test mode and back, phase word held
 
 * Word 45 selects pair 2 with SWAP, POLI and POLQ high, so none of its lines
 * matches test steps 0 and 1.
-.param word = 45  enter = 50n  dwell = 200n
-.csparam word = {word}  enter = {enter}  dwell = {dwell}
+.param word = 45  enter = 50n  dwell = 200n  back = 400n
+.csparam word = {word}  enter = {enter}  dwell = {dwell}  back = {back}
 
 * supplies, reference and tester
 vcc    vcc    0  dc {vdd}
@@ -34,7 +34,9 @@ rp5    w5     p5  50
 * tester controls, 1 ns edges
 * RST_N is low through the operating point and released at 20 ns. TEST rises
 * at {enter} (step 0), TCK steps the counter to 1 one dwell later, and TEST
-* falls after a second dwell.
+* falls after a second dwell. The copy arrays switching off move charge on
+* the bias gate line, which takes longer to settle than a code change, so
+* normal mode is held for {back}.
 vtest  wtest  0  pwl(0 0 {enter} 0 {enter+1n} {vddl} {enter+2*dwell} {vddl} {enter+2*dwell+1n} 0)
 vrst   wrst   0  pwl(0 0 20n 0 21n {vddl})
 vtck   wtck   0  pulse(0 {vddl} {enter+dwell} 1n 1n 20n 1)
@@ -66,7 +68,7 @@ save vmon#branch vcc
 + xtop.xshift.codeb0 xtop.xshift.codeb1 xtop.xshift.codeb2 xtop.xshift.codeb3
 + xtop.xshift.codeb4 xtop.xshift.codeb5 xtop.xshift.codeb6 xtop.xshift.codeb7
 + xtop.xshift.sw xtop.xshift.poli xtop.xshift.polq xtop.xshift.moni xtop.xshift.monq
-let stop = enter + 3*dwell
+let stop = enter + 2*dwell + back
 option reltol=1e-3
 tran 1n $&stop 0 5n
 rusage
@@ -83,6 +85,7 @@ wrdata modechange.txt imon ictrli ictrlq codeb0 codeb1 codeb2 codeb3 codeb4 code
 shell rm -f schedule.txt
 echo "enter = $&enter" >> schedule.txt
 echo "dwell = $&dwell" >> schedule.txt
+echo "back = $&back" >> schedule.txt
 echo "word = $&word" >> schedule.txt
 .endc
 .end

@@ -271,14 +271,15 @@ def ps_modechange(folder):
     for name in ["imon", "ictrli", "ictrlq"] + testmode.LINES:
         if name not in table:
             raise MeasurementError("modechange.txt lacks column %s" % name)
-    schedule = read_values(os.path.join(folder, "schedule.txt"), ["enter", "dwell", "word"])
+    schedule = read_values(os.path.join(folder, "schedule.txt"), ["enter", "dwell", "back", "word"])
     word = schedule["word"]
     if word != int(word):
         raise MeasurementError("phase word %r is not a whole number" % word)
     lines = {name: table[name] for name in testmode.LINES}
-    ok, change = testmode.mode_change(table["time"], lines, table["ictrli"], table["ictrlq"],
-                                      schedule["enter"], schedule["dwell"], int(word))
-    return {"state_ok": ok, "return_change_pct": change}
+    ok, change, early = testmode.mode_change(table["time"], lines, table["ictrli"], table["ictrlq"],
+                                             schedule["enter"], schedule["dwell"], schedule["back"],
+                                             int(word))
+    return {"state_ok": ok, "return_change_pct": change, "return_change_one_dwell_pct": early}
 
 
 MONRANGE_STEPS = (0, 7, 8, 15)

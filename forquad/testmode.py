@@ -141,33 +141,37 @@ def steps_decoded(time, lines, first, dwell, word):
     return count
 
 
-def mode_change(time, lines, received_i, received_q, enter, dwell, word, tolerance=SETTLE_TOLERANCE):
-    """Whether test mode is entered and left cleanly, and the current error after it.
+def mode_change(time, lines, received_i, received_q, enter, dwell, back, word,
+                tolerance=SETTLE_TOLERANCE):
+    """Whether test mode is entered and left cleanly, and the current change after it.
 
     TEST rises at enter with the counter at step 0, TCK steps it to 1 one
-    dwell later, and TEST falls after a second dwell. Each dwell must end with
-    its own lines (test steps 0 and 1, then the word's own state with both
-    monitor lines low), and the currents into both control cores must end
-    within tolerance of their values before TEST rose. Returns 1 or 0 and
-    the larger relative current change in percent.
+    dwell later, and TEST falls after a second dwell, for back in normal mode.
+    Each part must end with its own lines (test steps 0 and 1, then the word's
+    own state with both monitor lines low), and the currents into both
+    control cores must end within tolerance of their values before TEST rose.
+    Returns 1 or 0, the larger relative current change in percent at the end,
+    and the same one dwell after TEST fell.
     """
     time, waves = _line_waves(time, lines)
     time, (received_i, received_q) = _checked(time, {"received_i": received_i, "received_q": received_q})
-    if not (np.isfinite(enter) and np.isfinite(dwell)) or enter <= READ_BEFORE_S or dwell <= READ_BEFORE_S:
-        raise MeasurementError("no mode-change schedule from enter %r and dwell %r" % (enter, dwell))
+    if not all(np.isfinite(value) and value > READ_BEFORE_S for value in (enter, dwell, back)):
+        raise MeasurementError("no mode-change schedule from enter %r, dwell %r and back %r"
+                               % (enter, dwell, back))
     selected = decode(word)[0]
-    ends = [enter + dwell, enter + 2 * dwell, enter + 3 * dwell]
+    ends = [enter + dwell, enter + 2 * dwell, enter + 2 * dwell + back]
     held = (_lines_hold(time, waves, ends[0] - READ_BEFORE_S, 0, 1, 0, word)
             and _lines_hold(time, waves, ends[1] - READ_BEFORE_S, 1, 1, 0, word)
             and _lines_hold(time, waves, ends[2] - READ_BEFORE_S, selected, 0, 0, word))
-    changes = []
+    changes, early = [], []
     for wave in (received_i, received_q):
         before = _read(time, wave, enter - READ_BEFORE_S)
         if before <= 0:
             raise MeasurementError("a control-core current is not positive before the mode change")
         changes.append(abs(_read(time, wave, ends[2] - READ_BEFORE_S) - before) / before)
+        early.append(abs(_read(time, wave, ends[1] + dwell - READ_BEFORE_S) - before) / before)
     worst = max(changes)
-    return int(held and worst <= tolerance), worst * 100.0
+    return int(held and worst <= tolerance), worst * 100.0, max(early) * 100.0
 
 
 def mon_range(levels, errors, nominal=1.8, limit_pct=1.0):

@@ -245,14 +245,16 @@ def test_ps_testmode_picks_the_worst_in_both_orders(tmp_path, first, second):
 
 
 def test_ps_testmode_case_known_answer(tmp_path):
-    # the tt run, cut to the points around each read
+    # The tt run cut by scripts/testmode_case.py. Step 8 is read at 1629 ns
+    # between the rows at 1625.785 and 1630 ns: 9.79891 uA out of MON against
+    # 9.80726 uA into the Q core.
     for name in ("testmode_tt.txt", "testmode_schedule.txt"):
         shutil.copy(os.path.join(CASES, name), tmp_path / name.replace("testmode_tt", "testmode")
                     .replace("testmode_schedule", "schedule"))
     shutil.copy(os.path.join(CASES, "log_clean.txt"), tmp_path / "run.log")
     figures = post.run("ps_testmode", str(tmp_path))
-    assert figures["monitor_error_pct"] == pytest.approx(CASE_ERROR_PCT, abs=1e-4)
-    assert figures["monitor_error_step"] == CASE_WORST_STEP
+    assert figures["monitor_error_pct"] == pytest.approx((9.80726 - 9.79891) / 9.80726 * 100, abs=2e-4)
+    assert figures["monitor_error_step"] == 8
     assert figures["steps_checked"] == 16
 
 
@@ -301,16 +303,18 @@ def test_ps_testmode_limit_warning_fails(tmp_path):
 # ---------------------------------------------------------------- mode change
 
 ENTER = 50e-9
+BACK = 400e-9
 WORD = 45
 
 
-def _mode_change_run(change_i=0.0, change_q=0.0, edit=None, step=1e-9):
+def _mode_change_run(change_i=0.0, change_q=0.0, edit=None, step=1e-9, early=0.0):
     """Normal mode at WORD, test steps 0 and 1, normal mode again.
 
     The control-core currents end change_i and change_q percent off their
-    values before the mode change.
+    values before the mode change, and are early percent higher for the
+    first dwell back in normal mode.
     """
-    time = np.arange(0.0, ENTER + 3 * DWELL + step / 2, step)
+    time = np.arange(0.0, ENTER + 2 * DWELL + BACK + step / 2, step)
     phase = np.clip(np.floor((time - ENTER - 3e-9) / DWELL) + 1, 0, 3).astype(int)
     selected, swap, poli, polq = control.decode(WORD)
     code = np.array([selected, 0, 1, selected])[phase]
@@ -319,6 +323,9 @@ def _mode_change_run(change_i=0.0, change_q=0.0, edit=None, step=1e-9):
     received_q = FULL_SCALE * np.cos(ANGLES[code])
     received_i = np.where(phase == 3, received_i * (1 + change_i / 100), received_i)
     received_q = np.where(phase == 3, received_q * (1 + change_q / 100), received_q)
+    first_dwell = (phase == 3) & (time < ENTER + 3 * DWELL)
+    received_i = np.where(first_dwell, received_i * (1 + early / 100), received_i)
+    received_q = np.where(first_dwell, received_q * (1 + early / 100), received_q)
     lines = {"codeb%d" % line: np.where(code == line, 0.0, SUPPLY) for line in range(8)}
     lines["sw"] = np.full(time.size, swap * SUPPLY)
     lines["poli"] = np.full(time.size, poli * SUPPLY)
@@ -333,18 +340,19 @@ def _mode_change_run(change_i=0.0, change_q=0.0, edit=None, step=1e-9):
 
 def _mode_change(run):
     time, lines, received_i, received_q = run
-    return testmode.mode_change(time, lines, received_i, received_q, ENTER, DWELL, WORD)
+    return testmode.mode_change(time, lines, received_i, received_q, ENTER, DWELL, BACK, WORD)
 
 
 def test_mode_change_known_answer():
-    ok, change = _mode_change(_mode_change_run(change_i=0.04, change_q=-0.02))
+    ok, change, early = _mode_change(_mode_change_run(change_i=0.04, change_q=-0.02, early=0.25))
     assert ok == 1
     assert change == pytest.approx(0.04, abs=1e-9)
+    assert early == pytest.approx((1.0004 * 1.0025 - 1) * 100, abs=1e-9)
 
 
 @pytest.mark.parametrize("change_i, change_q", [(0.3, -0.05), (-0.05, 0.3)])
 def test_mode_change_current_off_in_either_vga(change_i, change_q):
-    ok, change = _mode_change(_mode_change_run(change_i, change_q))
+    ok, change, _ = _mode_change(_mode_change_run(change_i, change_q))
     assert ok == 0
     assert change == pytest.approx(0.3, abs=1e-9)
 
@@ -377,15 +385,15 @@ def test_mode_change_garbled_input_fails():
     time, lines, received_i, received_q = _mode_change_run()
     del lines["monq"]
     with pytest.raises(MeasurementError, match="monq"):
-        testmode.mode_change(time, lines, received_i, received_q, ENTER, DWELL, WORD)
+        testmode.mode_change(time, lines, received_i, received_q, ENTER, DWELL, BACK, WORD)
     time, lines, received_i, received_q = _mode_change_run()
     received_q[10] = np.inf
     with pytest.raises(MeasurementError, match="not finite"):
-        testmode.mode_change(time, lines, received_i, received_q, ENTER, DWELL, WORD)
+        testmode.mode_change(time, lines, received_i, received_q, ENTER, DWELL, BACK, WORD)
     with pytest.raises(MeasurementError, match="schedule"):
-        testmode.mode_change(*_mode_change_run(), 0.0, DWELL, WORD)
+        testmode.mode_change(*_mode_change_run(), 0.0, DWELL, BACK, WORD)
     with pytest.raises(MeasurementError, match="no waveform"):
-        testmode.mode_change(*_mode_change_run(), ENTER, 2 * DWELL, WORD)
+        testmode.mode_change(*_mode_change_run(), ENTER, DWELL, 2 * BACK, WORD)
 
 
 def test_ps_modechange_post(tmp_path):
@@ -397,10 +405,12 @@ def test_ps_modechange_post(tmp_path):
         handle.write(" " + " ".join(names) + "\n")
         for row in zip(*(table[name] for name in names)):
             handle.write(" " + " ".join("%.10e" % value for value in row) + "\n")
-    (tmp_path / "schedule.txt").write_text("enter = %g\ndwell = %g\nword = %d\n" % (ENTER, DWELL, WORD))
+    (tmp_path / "schedule.txt").write_text("enter = %g\ndwell = %g\nback = %g\nword = %d\n"
+                                           % (ENTER, DWELL, BACK, WORD))
     shutil.copy(os.path.join(CASES, "log_clean.txt"), tmp_path / "run.log")
     figures = post.run("ps_modechange", str(tmp_path))
-    assert figures == {"state_ok": 1, "return_change_pct": pytest.approx(0.05, abs=1e-6)}
+    assert figures == {"state_ok": 1, "return_change_pct": pytest.approx(0.05, abs=1e-6),
+                       "return_change_one_dwell_pct": pytest.approx(0.05, abs=1e-6)}
     os.remove(tmp_path / "schedule.txt")
     with pytest.raises(MeasurementError, match="missing"):
         post.run("ps_modechange", str(tmp_path))
