@@ -317,7 +317,7 @@ def ps_monrange(folder):
         for level, row in zip(levels, errors):
             writer.writerow(["%.4f" % (round(level, 6) + 0.0)] + ["%.4f" % value for value in row])
     nominal = int(np.argmin(np.abs(levels - 1.8)))
-    return {"mon_low_v": round(low, 6), "mon_high_v": round(high, 6),
+    return {"mon_low_v": round(low, 6) + 0.0, "mon_high_v": round(high, 6) + 0.0,
             "error_at_1v8_pct": float(np.max(np.abs(errors[nominal])))}
 
 

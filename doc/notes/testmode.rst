@@ -1,0 +1,162 @@
+=============
+DC test mode
+=============
+
+1. Design
+=========
+
+With TEST high, ``fq_ctrl`` counts rising TCK edges in a 4-bit step
+counter, which RST_N low clears. Steps 0 to 7 select CODE = step with MONI
+high, steps 8 to 15 select CODE = step - 8 with MONQ high, and SWAP, POLI and
+POLQ follow the phase word as in normal mode (forquad architecture,
+Section 2.3). MONEN (TEST itself) turns on the copy arrays of ``fq_bias``.
+The copies pass the swap switch with the main currents, so the copy that
+``fq_monmux`` routes to MON is a copy of what its VGA receives. The tester
+forces MON to 1.8 V and reads the current that MON sources.
+
+The table gives the test steps with the phase word at 0 (SWAP low), where
+the I VGA takes array A and the Q VGA array B.
+
+=========  ======  =========  ==================  ============
+Step       CODE    Monitor    VGA monitored       Array
+=========  ======  =========  ==================  ============
+0 to 7     step    MONI       I (CTRLI)           A, cos
+8 to 15    step-8  MONQ       Q (CTRLQ)           B, sin
+=========  ======  =========  ==================  ============
+
+A code change is break-before-make in the level shifters, so for about
+10 ns after the make edge of the old code no array device is selected and
+MON falls to zero. The monitor current then settles with the bias gate line,
+whose time constant is about 150 ns (Bias arrays, swap, monitor mux and
+level shifters, Section 1).
+
+2. Test-step transient
+======================
+
+``ps_testmode`` runs the 16 steps through the logic at ``fq_top``. TEST,
+TCK, RST_N and P5 to P0 come from the tester through 50 ohm with 1 ns edges,
+each pin loaded by 100 fF for pin and route, and MON is forced to 1.8 V
+through 50 ohm. The operating point is taken in test mode with RST_N low,
+so the counter starts at step 0. RST_N is released at 10 ns, TCK steps the
+counter through steps 1 to 15 from 30 ns on, one 200 ns dwell each, and a
+20 ns reset pulse then returns it to step 0 for a last dwell, so every
+dwell judged starts with a code change. TCK is high for 10 ns of each
+period, so that its falling edge falls within the code change it started.
+The phase word is 0. The kit's device-limit check is on through the whole
+transient.
+
+Each step is read 1 ns before the edge that ends its dwell. The monitor
+error is the difference between the current out of MON and the current into
+the control core of the VGA that the step monitors, the sum of the currents
+of its two swap-switch devices (as in ``ps_monitor``), over the latter. A
+step counts in ``steps_checked`` when CODEB0 to 7, MONI, MONQ, SW, POLI and
+POLQ hold the step's decode at the read. ``settle_ns`` is the longest time
+after a change until MON stays within 0.1 % of its value at the read, which
+shows how much of the 200 ns budget is used.
+
+The table gives the figures of ``signoff sim signoff/forquad.toml
+ps_testmode`` on the deck of this revision, from the extracted bias arrays,
+swap switch and VGA pair and the schematics of the other cells. CPU is
+user and system time of the whole ``signoff sim`` run, about 17 s of which
+is spent by signoff before ngspice starts.
+
+==========  ===============  ===========  ========  ================  ==========  =========
+Corner      Monitor error    Worst step   Steps     Settle, 0.1 %     VCE of Xqf  CPU
+==========  ===============  ===========  ========  ================  ==========  =========
+tt          0.085 %          8            16        166 ns            1.18 V      99 s
+ss_hot      0.26 %           8            16        165 ns            0.94 V      87 s
+ss_cold     stopped at 2.03 us, timestep too small (Section 5)
+ff_cold     stopped at 0.43 us, timestep too small (Section 5)
+==========  ===============  ===========  ========  ================  ==========  =========
+
+Step 8, the change from code 7 of the I copy (148 uA) to code 0 of the Q
+copy (9.8 uA), is the worst read at every corner that ran. MON is within
+1 % of its final value 56 ns (tt) and 65 ns (ss_hot) after that change,
+80 ns and 83 ns after the reset to step 0, and within 34 ns after every
+other change. The largest Vce of the
+follower that buffers the VGA input bias (Xqf) stays far below the kit's
+1.6 V. An earlier version of the deck (5 ns largest step, TCK high for half
+the dwell, the reset pulse before the steps) ran through at ff_cold with a
+monitor error of 0.124 % and the follower at 1.37 V at most, so the Vce of
+1.616 V met on an earlier circuit (forquad design notes, Section 1) was not
+seen again.
+
+The transient uses gear integration, reltol = 1e-3 and a largest step of
+10 ns. The steps at tt spent about 100 time points on each change (40 on
+the TCK edge and the break edge, 20 on the make edge 12 ns later) and 5 to 6
+Newton iterations per time point at about 5 ms each, so the run is bounded
+by the 17 code changes, not by the dwell. A run at reltol = 1e-4 of an
+earlier schedule of the same steps (tt) gave the error of every step within
+0.005 % of these.
+
+3. Mode changes
+===============
+
+``ps_modechange`` holds phase word 45 (pair 2 with SWAP, POLI and POLQ
+high, so no line of the test steps matches the word's own) and drives the
+same pins as ``ps_testmode``. RST_N is released at 20 ns, TEST rises at
+50 ns (step 0), TCK steps the counter to 1 after 200 ns, and TEST falls
+200 ns later. The run counts as passed (``state_ok`` = 1) when each part
+ends with its own lines and both control-core currents end within 0.1 % of
+their values before TEST rose.
+
+When TEST falls, the copy arrays turn off and move charge on the bias gate
+line. Both main currents then rise by about 0.5 % and return with the
+150 ns time constant of the line, which is slower than a code change, so
+normal mode is held for 400 ns. The table gives the figures of
+``signoff sim signoff/forquad.toml ps_modechange``.
+
+==========  ========  ======================  ======================  =========
+Corner      state_ok  Change after 200 ns     Change after 400 ns     CPU
+==========  ========  ======================  ======================  =========
+tt          1         0.21 %                  0.058 %                 36 s
+ff_cold     1         0.18 %                  0.043 %                 38 s
+==========  ========  ======================  ======================  =========
+
+4. MON voltage range
+====================
+
+``ps_monrange`` (``make monrange``, outside CI) sweeps the forced MON level
+from 1.8 V down to 0 V and up to 2.5 V in 50 mV steps, in test steps 0, 7, 8
+and 15 at phase word 0, the largest and smallest current of each copy. The
+controls are set at the level-shifter inputs and each sweep starts from the
+state's own start levels, as in ``ps_monitor``. The range is the span about
+1.8 V over which the monitor error of all four steps stays within 1 %. The
+table gives the figures of ``signoff sim benches/monrange.toml
+ps_monrange`` at each corner, from the extracted drawn blocks and the
+schematics of the other cells, and ``make monrange`` writes the same table
+to build/monrange.csv.
+
+==========  ==========  ==========  =====================
+Corner      Lowest      Highest     Error at 1.8 V
+==========  ==========  ==========  =====================
+tt          0 V         2.05 V      0.070 %
+ss_cold     0 V         1.95 V      0.118 %
+ss_hot      0 V         1.85 V      0.178 %
+ff_cold     0 V         2.25 V      0.129 %
+==========  ==========  ==========  =====================
+
+Every corner holds 1 % down to 0 V, the end of the sweep. Above 1.8 V the
+copy array runs out of headroom under VCC, and at ss_hot (VCC 2.375 V) the
+error passes 1 % between 1.85 and 1.90 V, so the tester must hold MON within
+50 mV above 1.8 V there.
+
+5. Simulation notes and open items
+==================================
+
+The operating point of ``fq_top`` in test mode has no start levels (those
+of the state benches name the nodes of ``fq_shifted`` alone). With KLU,
+dynamic and true gmin stepping, source stepping and the transient operating
+point all failed at tt, so both transient benches set ``.option sparse``, as
+``ps_powerup`` does, and dynamic gmin stepping then converges in about 900
+iterations.
+
+At ss_cold and ff_cold ``ps_testmode`` stops with timestep too small on a
+TCK edge, while the analog core is still quiet: at the edge itself or up to
+0.7 ns into it, with the trouble reported at an HBT of a VGA control core
+or of the I0v sink (D2 of the I core at ff_cold, a sink unit of the Q core
+at ss_cold) or at a logic input pin. The edge that stops the run moves with
+every change of tolerance or step, and none of the settings tried ran
+through at ss_cold (reltol 1e-4, abstol 1e-9 and 1e-8, vntol 1e-5, gmin
+1e-10, maxord 1, itl4 40, KLU, pivrel 1e-2). The rows of the transient stay
+on the pending list until the cause is found.
