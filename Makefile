@@ -9,7 +9,7 @@ CONFIG   := signoff/forquad.toml
 CORNER   ?= tt
 
 .PHONY: all deps logic layout ctrl-sim ac touchstone test signoff crossings mismatch30 p1db-iref \
-        model-records datasheet clean
+        model-records monrange datasheet clean
 
 all: logic layout
 
@@ -128,6 +128,13 @@ model-records: deps logic layout
 	    cp build/model_band/spec/model_band/$$corner/model_band.csv build/model/states_$$corner.csv && \
 	    cp build/model_band/spec/model_band/$$corner/model_band_summary.csv build/model/band_$$corner.csv || exit 1; \
 	done
+
+# MON voltage range of the monitor within 1 %, one CSV for the datasheet; a
+# corner that fails is written as such
+monrange: deps logic layout
+	-signoff sim -j 2 benches/monrange.toml ps_monrange --corner tt,ss_cold,ss_hot,ff_cold \
+	    --samples 0 --out build/monrange
+	$(PYTHON) scripts/monrange.py build/monrange build/monrange.csv tt ss_cold ss_hot ff_cold
 
 test: deps
 	$(PYTHON) -m pytest -q tests
