@@ -523,3 +523,56 @@ iterations of each operating point count.
        directly in 28 iterations.
      - Not fixed. The row holds, and the fall-backs cost about 30 s of CPU
        in that one run.
+
+8. Test mode through the logic
+================================================================================
+
+The table lists the failures met while building the test-step transient
+(``ps_testmode``) and the mode-change run (``ps_modechange``) at ``fq_top``,
+with their cause and fix. The DC test mode notes, Section 5, give the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The operating point of ``fq_top`` in test mode failed at tt with KLU:
+       dynamic and true gmin stepping, source stepping and the transient
+       operating point.
+     - ``fq_top`` has no start levels, and the internal nodes of the
+       standard cells start at zero. Their own solution as start levels
+       converged it in 18 iterations.
+     - Both transient benches take the operating point with the Sparse
+       solver, by gmin stepping in about 900 iterations.
+   * - The transient stopped with timestep too small at a logic input node
+       on a TCK edge.
+     - The inputs were driven through 50 ohm into gate capacitance alone,
+       a time constant under 1 ps.
+     - 100 fF of pin and route load on each input.
+   * - At ff_cold the counter went 0, 1, 0, 1 instead of 0, 1, 2, 3.
+     - A hold race. TCK went from the pin straight to the four flip-flops,
+       so they clocked on the tester's 1 ns edge, and bit 0's output reached
+       bit 1's D input while that flip-flop still sampled. A 0.1 ns edge
+       counted correctly.
+     - Synthesis puts one sg13g2_buf_4 on TCK, as clock tree synthesis does
+       in the routed block. The counter counts at ff_cold, and ps_power,
+       ps_powerup and ps_modechange give the same figures as before.
+   * - After TEST fell, both control-core currents were 0.5 % high and still
+       0.2 % off 200 ns later.
+     - The copy arrays turning off move charge on the bias gate line, whose
+       time constant is about 150 ns.
+     - ps_modechange holds normal mode for 400 ns; the currents then end
+       within 0.06 %.
+   * - Open: ps_testmode stops with timestep too small on a TCK edge or the
+       reset edge at ss_cold, ss_hot and ff_cold, at a node held by a low
+       impedance (a pin through 50 ohm, IREF, MON, a level-shifter output
+       or a diode-connected HBT of the VGA bias).
+     - Not isolated. Newton fails for every step down to 1e-20 s, and the
+       edge that stops the run moves with every tolerance, step, solver and
+       shunt tried; each setting ran through at some corners and stopped at
+       others.
+     - None yet. The rows of the transient stay on the pending list, and
+       ps_monitor keeps the locked monitor rows with the codes set at the
+       level-shifter inputs.

@@ -55,19 +55,23 @@ after a change until MON stays within 0.1 % of its value at the read, which
 shows how much of the 200 ns budget is used.
 
 The table gives the figures of ``signoff sim signoff/forquad.toml
-ps_testmode`` on the deck of this revision, from the extracted bias arrays,
-swap switch and VGA pair and the schematics of the other cells. CPU is
-user and system time of the whole ``signoff sim`` run, about 17 s of which
-is spent by signoff before ngspice starts.
+ps_testmode`` on the deck of this revision with the logic netlist that
+buffers TCK (Section 5), from the extracted bias arrays, swap switch and VGA
+pair and the schematics of the other cells. CPU is user and system time of
+the whole ``signoff sim`` run, about 20 s of which is spent by signoff on
+the drawn cells before ngspice starts.
 
 ==========  ===============  ===========  ========  ================  ==========  =========
 Corner      Monitor error    Worst step   Steps     Settle, 0.1 %     VCE of Xqf  CPU
 ==========  ===============  ===========  ========  ================  ==========  =========
-tt          0.085 %          8            16        166 ns            1.18 V      99 s
-ss_hot      0.26 %           8            16        165 ns            0.94 V      87 s
-ss_cold     stopped at 2.03 us, timestep too small (Section 5)
-ff_cold     stopped at 0.43 us, timestep too small (Section 5)
+tt          0.085 %          8            16        167 ns            1.18 V      119 s
+ss_hot      stopped at 3.03 us (the reset edge), timestep too small (Section 5)
+ss_cold     stopped at 0.63 us (a TCK edge), timestep too small (Section 5)
+ff_cold     stopped at 0.63 us (a TCK edge), timestep too small (Section 5)
 ==========  ===============  ===========  ========  ================  ==========  =========
+
+Before TCK was buffered, the same deck ran through at ss_hot with a monitor
+error of 0.26 % (step 8, settled to 0.1 % in 165 ns, Xqf at 0.94 V at most).
 
 Step 8, the change from code 7 of the I copy (148 uA) to code 0 of the Q
 copy (9.8 uA), is the worst read at every corner that ran. MON is within
@@ -149,14 +153,52 @@ of the state benches name the nodes of ``fq_shifted`` alone). With KLU,
 dynamic and true gmin stepping, source stepping and the transient operating
 point all failed at tt, so both transient benches set ``.option sparse``, as
 ``ps_powerup`` does, and dynamic gmin stepping then converges in about 900
-iterations.
+iterations. The start levels of the state benches renamed for ``fq_top``,
+with the logic outputs at their levels as well, still met nan in the HBT
+temperature limit at ff_cold; the solution's own levels on the 149 internal
+nodes of the standard cells alone converged it directly in 18 iterations,
+so a start for ``fq_top`` needs the logic's internal nodes.
 
-At ss_cold and ff_cold ``ps_testmode`` stops with timestep too small on a
-TCK edge, while the analog core is still quiet: at the edge itself or up to
-0.7 ns into it, with the trouble reported at an HBT of a VGA control core
-or of the I0v sink (D2 of the I core at ff_cold, a sink unit of the Q core
-at ss_cold) or at a logic input pin. The edge that stops the run moves with
-every change of tolerance or step, and none of the settings tried ran
-through at ss_cold (reltol 1e-4, abstol 1e-9 and 1e-8, vntol 1e-5, gmin
-1e-10, maxord 1, itl4 40, KLU, pivrel 1e-2). The rows of the transient stay
-on the pending list until the cause is found.
+At ff_cold with the tester's 1 ns TCK edge, the counter of the first
+netlist went 0, 1, 0, 1 instead of 0, 1, 2, 3: bit 1 missed every edge. TCK
+went straight from the pin to the clock inputs of the four flip-flops, so
+they saw the slow edge, and the output of bit 0 reached the D input of bit 1
+while that flip-flop still sampled (a hold race). With a 0.1 ns edge the
+counter counted. Synthesis now puts one sg13g2_buf_4 on TCK, as clock tree
+synthesis does in the routed block, and the counter counts at ff_cold with
+the 1 ns edge. ps_power at tt (36.91 mW), ps_powerup at the four corners
+and ps_modechange at tt and ff_cold give the same figures with the buffer.
+
+``ps_testmode`` still stops with timestep too small on a TCK edge or on the
+reset edge at ss_cold, ss_hot and ff_cold. Newton fails there for every
+step down to 1e-20 s, with the trouble reported at a node held by a low
+impedance: a logic input pin (P0, TEST, RST_N through 50 ohm), IREF, MON,
+a level-shifter output, or a diode-connected HBT of a VGA control core, of
+its B2 reference or of the I0v sink. The edge that stops the run moves with
+every change of tolerance or step. Before the buffer, none of these ran
+through at ss_cold: reltol 1e-4, abstol 1e-9 and 1e-8, vntol 1e-5, gmin
+1e-10, maxord 1, itl4 40, KLU, pivrel 1e-2. With the buffer, the table
+gives the settings tried at each corner; each ran through at some corners
+and stopped at others, so none was kept.
+
+==============================================  ======================  ======================  ======================  ======================
+Setting (gear, reltol 1e-3 unless given)        tt                      ss_cold                 ss_hot                  ff_cold
+==============================================  ======================  ======================  ======================  ======================
+Sparse, largest step 10 ns (the deck)           through                 0.63 us                 3.03 us                 0.63 us
+KLU, largest step 2 ns                                                  2.83 us                                         0.83 us
+KLU, largest step 1 ns                                                                                                  1.04 us
+Sparse, largest step 2 ns                                                                                               through (see below)
+Sparse, 10 ns, rshunt 1e10                                              through                                         0.63 us
+Sparse, 2 ns, rshunt 1e10                                                                       through                 2.63 us
+Sparse, 10 ns, rshunt 1e9                       2.43 us                 through                 0.63 us                 through
+Sparse, 10 ns, abstol 1e-9, itl4 50             0.03 us                 2.04 us                 0.44 us                 0.63 us
+KLU, 10 ns, abstol 1e-9, itl4 50                0.63 us                 2.03 us                 0.44 us                 0.03 us
+==============================================  ======================  ======================  ======================  ======================
+
+In the one run through at ff_cold with the default shunt (Sparse, 2 ns) the
+MON current followed every step, but the currents of the swap-switch
+devices that the deck saves held their values of the operating point
+through the whole transient, so the monitor error read 1266 % at step 15.
+The same saved device currents follow the steps at tt. This is not
+isolated either. The rows of the transient stay on the pending list with
+these records.
