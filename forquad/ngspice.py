@@ -15,6 +15,17 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep t
                         re.IGNORECASE)
 
 
+def line_numbers(path, number, words):
+    """The finite numbers of one line of a table, or a clear failure."""
+    try:
+        values = [float(word) for word in words]
+    except ValueError:
+        raise MeasurementError("%s line %d is not numeric" % (path, number))
+    if not all(math.isfinite(value) for value in values):
+        raise MeasurementError("%s line %d holds nan or inf" % (path, number))
+    return values
+
+
 def read_table(path, rows=None):
     """Read a wrdata table written with wr_singlescale and wr_vecnames.
 
@@ -36,13 +47,7 @@ def read_table(path, rows=None):
         if len(words) != len(names):
             raise MeasurementError("%s line %d has %d columns, header has %d"
                                    % (path, number, len(words), len(names)))
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MeasurementError("%s line %d is not numeric" % (path, number))
-        if not all(math.isfinite(value) for value in values):
-            raise MeasurementError("%s line %d holds nan or inf" % (path, number))
-        data.append(values)
+        data.append(line_numbers(path, number, words))
     if not data:
         raise MeasurementError("%s holds a header and no data" % path)
     if rows is not None and len(data) != rows:

@@ -9,14 +9,13 @@ RUN_FOLDER holds STEM_00.txt to STEM_63.txt (default stem ac_state), each a
 wrdata table of frequency and the complex columns s11, s21, s12 and s22.
 """
 
-import math
 import os
 import sys
 
 import numpy as np
 
 from . import STATES, STEP_DEG, MeasurementError
-from .ngspice import read_table
+from .ngspice import line_numbers, read_table
 
 # column order of a two-port data line
 PARAMETERS = ("s11", "s21", "s12", "s22")
@@ -109,13 +108,7 @@ def read(path):
             if len(words) != 1 + 2 * len(PARAMETERS):
                 raise MeasurementError("%s line %d has %d numbers, a two-port line has 9"
                                        % (path, number, len(words)))
-            try:
-                values = [float(word) for word in words]
-            except ValueError:
-                raise MeasurementError("%s line %d is not numeric" % (path, number))
-            if not all(math.isfinite(value) for value in values):
-                raise MeasurementError("%s line %d holds nan or inf" % (path, number))
-            rows.append(values)
+            rows.append(line_numbers(path, number, words))
     if options is None:
         raise MeasurementError("%s has no option line" % path)
     if not rows:
