@@ -1,8 +1,8 @@
-.. Generated from the sign-off run of commit 2385165 (2026-12-21, .ci/run on
+.. Generated from the sign-off run of commit 41c5791 (2026-12-22, .ci/run on
    a clean clone) by the command below. Do not edit it, but run the command
    again on a new run folder.
 
-   python3 scripts/datasheet.py /work/runs/ci-2385165-signoff --commit 2385165 --date 2026-12-21 --command '.ci/run on a clean clone'
+   python3 scripts/datasheet.py build/ci_run/signoff --commit 41c5791 --date 2026-12-22 --command '.ci/run on a clean clone' --mon-range build/monrange.csv --mon-range-run 'make monrange at commit 648f514, 2026-12-22'
 
 ================================================================================
 forquad datasheet
@@ -16,8 +16,8 @@ V sg13_lv standard cells, and a DC test mode lets a production tester check
 every bias state without RF equipment. All errors are untrimmed, and there is
 no calibration.
 
-Every figure of this datasheet comes from the sign-off run of commit 2385165,
-made on 2026-12-21 by .ci/run on a clean clone, unless the text says otherwise.
+Every figure of this datasheet comes from the sign-off run of commit 41c5791,
+made on 2026-12-22 by .ci/run on a clean clone, unless the text says otherwise.
 
 1. Description
 ================================================================================
@@ -227,7 +227,7 @@ report calls its rows met on the schematic, because not every block is drawn.
 --------------------------------------------------------------------------------
 
 The table gives every row of the macro configuration, in the order of the
-specification, for the run of commit 2385165 (2026-12-21).
+specification, for the run of commit 41c5791 (2026-12-22).
 
 .. list-table::
    :header-rows: 1
@@ -308,16 +308,16 @@ specification, for the run of commit 2385165 (2026-12-21).
    * - Input 1 dB compression point at 14.5 GHz, highest-gain state, one stepped-amplitude transient (``input_p1db``)
      - every corner
      - -5.696
-     - -4.182
-     - -2.975
+     - -4.181
+     - -2.965
      - dBm
      - at least -10
      - extracted core
    * - Input 1 dB compression point, stretch goal (``input_p1db_stretch``)
      - every corner
      - -5.696
-     - -4.182
-     - -2.975
+     - -4.181
+     - -2.965
      - dBm
      - at least -6 (stretch)
      - extracted core
@@ -354,10 +354,10 @@ specification, for the run of commit 2385165 (2026-12-21).
      - at most 40
      - extracted core
    * - RMS difference between the complex-gain model and the transistors over the 64 states at 14.5 GHz (``model_agreement``)
-     - not measured in this run, listed as pending (not built yet: the complex-gain model of the 64 states, fitted to block runs at the same corner)
-     - open
-     - open
-     - open
+     - every corner
+     - 0.02981
+     - 0.02981
+     - 0.0303
      - deg
      - at most 0.5
      - model
@@ -417,16 +417,8 @@ specification, for the run of commit 2385165 (2026-12-21).
      - states
      - at least 64
      - extracted core
-   * - The same check with IREF and every current derived from it 10 % low and 10 % high (``op_limits_iref``)
-     - every corner, iref_scale 0.9
-     - 64
-     - 64
-     - 64
-     - states
-     - at least 64
-     - extracted core
-   * - The same check with IREF and every current derived from it 10 % low and 10 % high (``op_limits_iref``)
-     - every corner, iref_scale 1.1
+   * - The same check with IREF and every current derived from it 10 % low and 10 % high, both in each run (``op_limits_iref``)
+     - every corner, iref_spread 0.1
      - 64
      - 64
      - 64
@@ -435,9 +427,9 @@ specification, for the run of commit 2385165 (2026-12-21).
      - extracted core
    * - Largest Newton iteration count of one operating point in ps_ac; an operating point that falls back to gmin stepping counts several hundred (``newton_iterations``)
      - every corner
-     - 27
-     - 27
-     - 45
+     - 19
+     - 20
+     - 20
      - iterations
      - at most 100
      - extracted core
@@ -491,6 +483,38 @@ specification, for the run of commit 2385165 (2026-12-21).
      - extracted core
    * - The phase word holds its decoded controls after VDDL has ramped up (``powerup_state_reached``)
      - every corner
+     - 1
+     - 1
+     - 1
+     - —
+     - at least 1
+     - extracted core
+   * - RMS phase error of the 64 states that the complex-gain model predicts from the block runs, worst frequency from 13.5 to 15.5 GHz (``model_phase_error``)
+     - every corner
+     - 0.4386
+     - 0.4386
+     - 0.7712
+     - deg
+     - at most 1.5
+     - extracted core
+   * - Largest difference between the monitor current and the current its VGA receives at the end of each 200 ns dwell, 16 test steps taken through the logic on TCK (``monitor_error_transient``)
+     - not measured in this run, listed as pending (ps_testmode stops with timestep too small on a TCK edge at ss_cold and ff_cold (0.63 us) and on the reset edge at ss_hot (3.03 us); 0.085 % at tt; attempts in the DC test mode notes, Section 5)
+     - open
+     - open
+     - open
+     - %
+     - at most 3
+     - open
+   * - Test steps whose control lines, reached through the logic, hold their decode at the end of the dwell; any device-limit warning in the transient fails the run (``testmode_limits_logic``)
+     - not measured in this run, listed as pending (the same stops at ss_cold, ss_hot and ff_cold; 16 steps and no limit warning at tt)
+     - open
+     - open
+     - open
+     - steps
+     - at least 16
+     - open
+   * - Normal mode into test steps 0 and 1 and back with the phase word held: each dwell ends with its own control lines and both control-core currents end within 0.1 % of their values before; any device-limit warning fails the run (``modechange_state_ok``)
+     - tt, ff_cold
      - 1
      - 1
      - 1
@@ -757,9 +781,19 @@ after these two events was not simulated further.
 9.6 MON voltage range
 --------------------------------------------------------------------------------
 
-The MON voltage range over which the monitor error stays within 1 % is not
-given for this run. MON must be forced to 1.8 V, the level at which every
-figure of this section was made.
+The monitor error stays within 1 % at every corner for MON forced from 0 to
+1.85 V (make monrange at commit 648f514, 2026-12-22, on the extracted drawn
+blocks and the schematics of the other cells, with the largest and smallest
+current of each copy). The table gives each corner.
+
+=======  ==========  ===========  ==============
+Corner   Lowest MON  Highest MON  Error at 1.8 V
+=======  ==========  ===========  ==============
+tt       0 V         2.05 V       0.070 %
+ss_cold  0 V         1.95 V       0.118 %
+ss_hot   0 V         1.85 V       0.178 %
+ff_cold  0 V         2.25 V       0.129 %
+=======  ==========  ===========  ==============
 
 10. S-parameter views
 ================================================================================

@@ -524,6 +524,17 @@ def write_plots(folder, config, figures, out, tag, command=""):
 
 # ---------------------------------------------------------------- document
 
+def iref_tolerance_pct(at):
+    """IREF tolerance of the op_limits_iref row: one run at 1 -+ iref_spread, or a run per iref_scale."""
+    spread = at.get("iref_spread")
+    if spread is not None:
+        spreads = spread if isinstance(spread, list) else [spread]
+        return max(abs(value) for value in spreads) * 100 if spreads else None
+    scales = at.get("iref_scale", [])
+    scales = scales if isinstance(scales, list) else [scales]
+    return max(abs(scale - 1) for scale in scales) * 100 if scales else None
+
+
 def simple_table(header, rows):
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * width for width in widths)
@@ -657,15 +668,14 @@ def document(context):
         raise MeasurementError("a corner lacks the logic supply parameter vddl")
     temps = [corner["temp"] for corner in corners]
     typ = next(corner for corner in corners if corner["name"] == typical)
-    scales = []
+    tolerance = None
     for spec in config["spec"]:
         if spec["name"] == "op_limits_iref":
-            scales = spec.get("at", {}).get("iref_scale", [])
-    if not scales:
-        raise MeasurementError("the configuration has no op_limits_iref row with iref_scale")
+            tolerance = iref_tolerance_pct(spec.get("at", {}))
+    if tolerance is None:
+        raise MeasurementError("the configuration has no op_limits_iref row with iref_spread or iref_scale")
     needed(figures, "op_limits_iref")
     needed(figures, "overdrive_limits")
-    tolerance = max(abs(scale - 1) for scale in scales) * 100
     iref = context["iref"]
     add("The macro is specified and simulated over the conditions below. The RF input limit is "
         "the level that every corner holds with no device beyond the PDK's operating limits. "
@@ -836,9 +846,14 @@ def tester_section(context):
 
     add(heading("9.6 MON voltage range", "-"))
     if context["mon_range"]:
-        low, high, source = context["mon_range"]
-        add("The monitor error stays within 1 %% for MON forced from %s to %s V (%s)."
+        low, high, source, corners = context["mon_range"]
+        add("The monitor error stays within 1 %% at every corner for MON forced from %s to %s V "
+            "(%s, on the extracted drawn blocks and the schematics of the other cells, with the "
+            "largest and smallest current of each copy). The table gives each corner."
             % (number(low), number(high), source))
+        add(simple_table(["Corner", "Lowest MON", "Highest MON", "Error at 1.8 V"],
+                         [[name, "%s V" % number(lowest), "%s V" % number(highest), "%.3f %%" % nominal]
+                          for name, lowest, highest, nominal in corners]))
     else:
         add("The MON voltage range over which the monitor error stays within 1 %% is not given "
             "for this run. MON must be forced to %s V, the level at which every figure of this "
@@ -951,12 +966,34 @@ def gather(run_folder, config_path, root=ROOT):
 
 
 def mon_range(path, source):
+    """MON range of every corner from the CSV of `make monrange`, and the span all hold."""
     if not source:
         raise MeasurementError("--mon-range needs --mon-range-run to name the run that made it")
-    values = read_values(path, ["mon_low_v", "mon_high_v"])
-    if not values["mon_low_v"] < values["mon_high_v"]:
-        raise MeasurementError("%s: mon_low_v is not below mon_high_v" % path)
-    return values["mon_low_v"], values["mon_high_v"], source
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.reader(handle))
+    except OSError as error:
+        raise MeasurementError("no MON range record: %s" % error)
+    if not rows or rows[0] != ["corner", "mon_low_v", "mon_high_v", "error_at_1v8_pct"]:
+        raise MeasurementError("%s is not a MON range record of make monrange" % path)
+    corners = []
+    for row in rows[1:]:
+        if len(row) != 4:
+            raise MeasurementError("%s: row %s has not four fields" % (path, row))
+        try:
+            low, high, nominal = (float(word) for word in row[1:])
+        except ValueError:
+            raise MeasurementError("%s: corner %s has no range (%s)" % (path, row[0], ", ".join(row[1:])))
+        if not low < high:
+            raise MeasurementError("%s: corner %s has mon_low_v not below mon_high_v" % (path, row[0]))
+        corners.append((row[0], low, high, nominal))
+    if not corners:
+        raise MeasurementError("%s holds no corner" % path)
+    low = max(corner[1] for corner in corners)
+    high = min(corner[2] for corner in corners)
+    if not low < high:
+        raise MeasurementError("%s: the corners share no MON range" % path)
+    return low, high, source, corners
 
 
 def main(argv):
@@ -966,7 +1003,7 @@ def main(argv):
     parser.add_argument("--date", required=True)
     parser.add_argument("--command", required=True, help="how the run was made")
     parser.add_argument("--mon-range", help="record of the MON range with 1 %% monitor error, "
-                        "lines 'mon_low_v = number' and 'mon_high_v = number'")
+                        "the CSV of make monrange (build/monrange.csv)")
     parser.add_argument("--mon-range-run", help="the run that made the --mon-range record")
     parser.add_argument("--config", default="signoff/forquad.toml")
     parser.add_argument("--doc", default="doc/datasheet.rst")

@@ -200,14 +200,33 @@ def test_control_table_rows():
     assert rows[63][-2:] == ["+A0", "-B0"]
 
 
-def test_mon_range_record():
-    path = os.path.join(CASES, "datasheet_mon_range.txt")
-    assert datasheet.mon_range(path, "run of the monitor range") == (1.2, 2.05, "run of the monitor range")
+@pytest.mark.parametrize("rows", [None, "reversed"])
+def test_mon_range_record(tmp_path, rows):
+    path = os.path.join(CASES, "datasheet_mon_range.csv")
+    if rows == "reversed":
+        lines = open(path).read().splitlines()
+        path = str(tmp_path / "reversed.csv")
+        open(path, "w").write("\n".join([lines[0]] + lines[:0:-1]) + "\n")
+    low, high, source, corners = datasheet.mon_range(path, "run of the monitor range")
+    assert (low, high, source) == (0.2, 1.85, "run of the monitor range")
+    assert sorted(corner[0] for corner in corners) == ["ff_cold", "ss_hot", "tt"]
 
 
-@pytest.mark.parametrize("name, source", [("datasheet_mon_range.txt", None),
-                                          ("datasheet_mon_range_reversed.txt", "a run"),
-                                          ("no_such_record.txt", "a run")])
+@pytest.mark.parametrize("name, source", [("datasheet_mon_range.csv", None),
+                                          ("datasheet_mon_range_norun.csv", "a run"),
+                                          ("datasheet_mon_range_disjoint.csv", "a run"),
+                                          ("datasheet_values.csv", "a run"),
+                                          ("no_such_record.csv", "a run")])
 def test_mon_range_asked_for_and_missing_fails(name, source):
     with pytest.raises(MeasurementError):
         datasheet.mon_range(os.path.join(CASES, name), source)
+
+
+@pytest.mark.parametrize("at, tolerance", [({"iref_spread": 0.1}, 10.0),
+                                           ({"iref_spread": [0.05, 0.2]}, 20.0),
+                                           ({"iref_scale": [0.9, 1.2]}, 20.0),
+                                           ({"iref_scale": [1.2, 0.9]}, 20.0),
+                                           ({}, None)])
+def test_iref_tolerance(at, tolerance):
+    result = datasheet.iref_tolerance_pct(at)
+    assert result == (pytest.approx(tolerance) if tolerance is not None else None)
