@@ -572,7 +572,10 @@ with their cause and fix. The DC test mode notes, Section 5, give the runs.
      - Not isolated. Newton fails for every step down to 1e-20 s, and the
        edge that stops the run moves with every tolerance, step, solver and
        shunt tried; each setting ran through at some corners and stopped at
-       others.
+       others. ngspice repairs a nan of the HBT self-heating limiter only
+       once a process, and the operating point spends that repair; with a
+       direct operating point the nan came in the transient, which still
+       stopped, so a later nan of the self-heating is the likely cause.
      - None yet. The rows of the transient stay on the pending list, and
        ps_monitor keeps the locked monitor rows with the codes set at the
        level-shifter inputs.

@@ -195,6 +195,17 @@ Sparse, 10 ns, abstol 1e-9, itl4 50             0.03 us                 2.04 us 
 KLU, 10 ns, abstol 1e-9, itl4 50                0.63 us                 2.03 us                 0.44 us                 0.03 us
 ==============================================  ======================  ======================  ======================  ======================
 
+Every bench through the logic prints once, in its operating point, that
+ngspice's temperature limiting of the HBT self-heating received nan, and
+ngspice repairs such a nan only the first time in a process. With the
+solution of the operating point as start levels on all 1025 nets of the
+ff_cold deck, the operating point converged directly in 12 iterations
+without the message, and the message then came in the transient, which
+still stopped at 0.63 us (trouble at an HBT of the Q polarity quad). A nan
+of the self-heating in the transient, after the one repair is spent, is
+therefore the likely cause of the stops; which device first gives it was
+not found.
+
 In the one run through at ff_cold with the default shunt (Sparse, 2 ns) the
 MON current followed every step, but the currents of the swap-switch
 devices that the deck saves held their values of the operating point
