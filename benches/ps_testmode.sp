@@ -71,8 +71,11 @@ save vmon#branch vcc tck rst_n
 + xtop.xshift.sw xtop.xshift.poli xtop.xshift.polq xtop.xshift.moni xtop.xshift.monq
 + xtop.xshift.xcore.xvga.cfi xtop.xshift.xcore.xvga.vbi xtop.xshift.xcore.xvga.cfq xtop.xshift.xcore.xvga.vbq
 let stop = first + 16*dwell
+* With a largest step of 10 ns or 2 ns the run stopped with timestep too
+* small on a TCK or reset edge at some corners; 5 ns runs through at all four
+* (DC test mode notes, Section 5).
 option reltol=1e-3
-tran 1n $&stop 0 10n
+tran 1n $&stop 0 5n
 rusage
 
 let imon = i(vmon)
