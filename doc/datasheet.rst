@@ -1,8 +1,8 @@
-.. Generated from the sign-off run of commit 41c5791 (2026-12-22, .ci/run on
+.. Generated from the sign-off run of commit 6eb84e8 (2026-12-22, .ci/run on
    a clean clone) by the command below. Do not edit it, but run the command
    again on a new run folder.
 
-   python3 scripts/datasheet.py build/ci_run/signoff --commit 41c5791 --date 2026-12-22 --command '.ci/run on a clean clone' --mon-range build/monrange.csv --mon-range-run 'make monrange at commit 648f514, 2026-12-22'
+   python3 scripts/datasheet.py build/ci_run/signoff --commit 6eb84e8 --date 2026-12-22 --command '.ci/run on a clean clone' --mon-range build/monrange.csv --mon-range-run 'make monrange at commit 648f514, 2026-12-22'
 
 ================================================================================
 forquad datasheet
@@ -16,7 +16,7 @@ V sg13_lv standard cells, and a DC test mode lets a production tester check
 every bias state without RF equipment. All errors are untrimmed, and there is
 no calibration.
 
-Every figure of this datasheet comes from the sign-off run of commit 41c5791,
+Every figure of this datasheet comes from the sign-off run of commit 6eb84e8,
 made on 2026-12-22 by .ci/run on a clean clone, unless the text says otherwise.
 
 1. Description
@@ -227,7 +227,7 @@ report calls its rows met on the schematic, because not every block is drawn.
 --------------------------------------------------------------------------------
 
 The table gives every row of the macro configuration, in the order of the
-specification, for the run of commit 41c5791 (2026-12-22).
+specification, for the run of commit 6eb84e8 (2026-12-22).
 
 .. list-table::
    :header-rows: 1
@@ -498,21 +498,21 @@ specification, for the run of commit 41c5791 (2026-12-22).
      - at most 1.5
      - extracted core
    * - Largest difference between the monitor current and the current its VGA receives at the end of each 200 ns dwell, 16 test steps taken through the logic on TCK (``monitor_error_transient``)
-     - not measured in this run, listed as pending (ps_testmode stops with timestep too small on a TCK edge at ss_cold and ff_cold (0.63 us) and on the reset edge at ss_hot (3.03 us); 0.085 % at tt; attempts in the DC test mode notes, Section 5)
-     - open
-     - open
-     - open
+     - every corner
+     - 0.0885
+     - 0.0885
+     - 0.2707
      - %
      - at most 3
-     - open
+     - extracted core
    * - Test steps whose control lines, reached through the logic, hold their decode at the end of the dwell; any device-limit warning in the transient fails the run (``testmode_limits_logic``)
-     - not measured in this run, listed as pending (the same stops at ss_cold, ss_hot and ff_cold; 16 steps and no limit warning at tt)
-     - open
-     - open
-     - open
+     - every corner
+     - 16
+     - 16
+     - 16
      - steps
      - at least 16
-     - open
+     - extracted core
    * - Normal mode into test steps 0 and 1 and back with the phase word held: each dwell ends with its own control lines and both control-core currents end within 0.1 % of their values before; any device-limit warning fails the run (``modechange_state_ok``)
      - tt, ff_cold
      - 1
@@ -775,8 +775,15 @@ errors of 0.64 % at the end of step 0, 1.4 us after TEST rose, and 0.53 % at
 the end of step 8, against 0.13 % after a code change in normal mode (forquad
 bias notes, Section 5). The copy still follows its VGA current there, but the
 absolute MON current has not settled, so the tester repeats the reading at
-these two steps until two readings agree within its accuracy. The settling
-after these two events was not simulated further.
+these two steps until two readings agree within its accuracy.
+
+The test-step transient through the logic (ps_testmode) takes the 16 steps of
+the first pass on TCK with a 200 ns dwell at tt, ss_cold, ss_hot and ff_cold,
+the change from MONI to MONQ at step 8 and the reset back to step 0 after MONQ
+included, from an operating point already in test mode. MON settles to within
+0.1 % of its reading within 163 ns of every change, and the monitor error at
+the end of each dwell is at most 0.2707 %. The rise of TEST itself was not
+simulated with MON read.
 
 9.6 MON voltage range
 --------------------------------------------------------------------------------

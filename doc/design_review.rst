@@ -504,6 +504,7 @@ failing case, the repair and the run or test that now covers it.
        190 pF mirror gate line by 2 to 3 mV (recovery about 150 ns).
      - minor
      - None in the circuit; the tester's dwell a step allows for it.
-     - The test-mode transient through the logic, not built yet (pending
-       row ``test_mode_transient``), which reads MON at the end of each
-       dwell.
+     - Row monitor_error_transient (ps_testmode, the 16 test steps through
+       the logic at the four corners), which reads MON at the end of each
+       200 ns dwell: MON settles to 0.1 % within 158 to 163 ns (the DC test
+       mode notes, Section 2).

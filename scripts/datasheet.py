@@ -31,6 +31,7 @@ from forquad.post import OVERDRIVE_DBM  # noqa: E402
 MACRO = "forquad"
 MODEL_BENCH = "model"
 MONITOR_BENCH = "ps_monitor"
+TESTMODE_BENCH = "ps_testmode"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 # array full scale I0 is twice IREF (input mirror 1:2 in fq_bias)
@@ -842,7 +843,18 @@ def tester_section(context):
         "0.13 % after a code change in normal mode (forquad bias notes, Section 5). The copy "
         "still follows its VGA current there, but the absolute MON current has not settled, so "
         "the tester repeats the reading at these two steps until two readings agree within its "
-        "accuracy. The settling after these two events was not simulated further.")
+        "accuracy.")
+    testmode = context["testmode"]
+    if testmode:
+        add("The test-step transient through the logic (%s) takes the 16 steps of the first pass "
+            "on TCK with a 200 ns dwell at %s, the change from MONI to MONQ at step 8 and the reset "
+            "back to step 0 after MONQ included, from an operating point already in test mode. MON "
+            "settles to within 0.1 %% of its reading within %s ns of every change, and the monitor "
+            "error at the end of each dwell is at most %s %%. The rise of TEST itself was not "
+            "simulated with MON read."
+            % (TESTMODE_BENCH, series([where for where, _, _ in testmode]),
+               number(round(max(settle for _, _, settle in testmode))),
+               number(max(error for _, error, _ in testmode))))
 
     add(heading("9.6 MON voltage range", "-"))
     if context["mon_range"]:
@@ -962,7 +974,20 @@ def gather(run_folder, config_path, root=ROOT):
     return {"config": config, "figures": figures, "lines": lines, "block_lines": block_lines,
             "extracted": extracted, "schematic": schematic, "drawn": drawn,
             "monitor": monitor_table(runs, typical), "monitor_places": list(runs),
-            "iref": iref, "mon_v": mon_v, "macro": macro}
+            "iref": iref, "mon_v": mon_v, "macro": macro,
+            "testmode": testmode_runs(config, figures, macro)}
+
+
+def testmode_runs(config, figures, macro):
+    """Monitor error and settling time of each test-step transient run, if the configuration has the bench."""
+    runs = []
+    if not any(bench["name"] == TESTMODE_BENCH for bench in config.get("bench", [])):
+        return runs
+    for where in places(config, figures, TESTMODE_BENCH):
+        values = read_values(record(macro, TESTMODE_BENCH, where, "post.log"),
+                             ["monitor_error_pct", "settle_ns"])
+        runs.append((where, values["monitor_error_pct"], values["settle_ns"]))
+    return runs
 
 
 def mon_range(path, source):

@@ -230,3 +230,39 @@ def test_mon_range_asked_for_and_missing_fails(name, source):
 def test_iref_tolerance(at, tolerance):
     result = datasheet.iref_tolerance_pct(at)
     assert result == (pytest.approx(tolerance) if tolerance is not None else None)
+
+
+def _testmode_macro(tmp_path, settles, errors):
+    macro = tmp_path / "forquad"
+    for where, settle, error in zip(("tt", "ff_cold"), settles, errors):
+        folder = macro / "spec" / "ps_testmode" / where
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text("monitor_error_pct = %g\nsettle_ns = %g\n" % (error, settle))
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n" + "".join(
+        "transient,%s,%g,%%,schematic\n" % (where, error) for where, error in zip(("tt", "ff_cold"), errors)))
+    config = {"bench": [{"name": "ps_testmode"}],
+              "spec": [{"name": "transient", "figure": "ps_testmode.monitor_error_pct"}]}
+    return config, datasheet.read_figures(str(values)), str(macro)
+
+
+@pytest.mark.parametrize("settles, errors", [((160, 120), (0.1, 0.3)), ((120, 160), (0.3, 0.1))])
+def test_testmode_runs_known_answer(tmp_path, settles, errors):
+    config, figures, macro = _testmode_macro(tmp_path, settles, errors)
+    runs = datasheet.testmode_runs(config, figures, macro)
+    assert [where for where, _, _ in runs] == ["tt", "ff_cold"]
+    assert max(settle for _, _, settle in runs) == 160
+    assert max(error for _, error, _ in runs) == pytest.approx(0.3)
+
+
+def test_testmode_runs_missing_record_fails(tmp_path):
+    config, figures, macro = _testmode_macro(tmp_path, (160, 120), (0.1, 0.3))
+    os.remove(os.path.join(macro, "spec", "ps_testmode", "ff_cold", "post.log"))
+    with pytest.raises(MeasurementError):
+        datasheet.testmode_runs(config, figures, macro)
+
+
+def test_testmode_runs_without_the_bench(tmp_path):
+    config, figures, macro = _testmode_macro(tmp_path, (160, 120), (0.1, 0.3))
+    config["bench"] = []
+    assert datasheet.testmode_runs(config, figures, macro) == []

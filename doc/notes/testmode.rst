@@ -54,30 +54,27 @@ POLQ hold the step's decode at the read. ``settle_ns`` is the longest time
 after a change until MON stays within 0.1 % of its value at the read, which
 shows how much of the 200 ns budget is used.
 
-The table gives the figures of ``signoff sim signoff/forquad.toml
-ps_testmode`` on the deck of this revision with the logic netlist that
-buffers TCK (Section 5), from the extracted bias arrays, swap switch and VGA
-pair and the schematics of the other cells. CPU is user and system time of
-the whole ``signoff sim`` run, about 20 s of which is spent by signoff on
-the drawn cells before ngspice starts.
+The table gives the figures of the clean-clone sign-off run of commit
+6eb84e8 (``.ci/run``, 2026-12-22), with the logic netlist that buffers TCK
+(Section 5) and a largest step of 5 ns, from the extracted bias arrays, swap
+switch and VGA pair and the schematics of the other cells. The time is the
+wall time of the run, one single-threaded ngspice process.
 
 ==========  ===============  ===========  ========  ================  ==========  =========
-Corner      Monitor error    Worst step   Steps     Settle, 0.1 %     VCE of Xqf  CPU
+Corner      Monitor error    Worst step   Steps     Settle, 0.1 %     VCE of Xqf  Time
 ==========  ===============  ===========  ========  ================  ==========  =========
-tt          0.085 %          8            16        167 ns            1.18 V      119 s
-ss_hot      stopped at 3.03 us (the reset edge), timestep too small (Section 5)
-ss_cold     stopped at 0.63 us (a TCK edge), timestep too small (Section 5)
-ff_cold     stopped at 0.63 us (a TCK edge), timestep too small (Section 5)
+tt          0.088 %          8            16        163 ns            1.18 V      78 s
+ss_cold     0.146 %          8            16        160 ns            0.98 V      85 s
+ss_hot      0.271 %          8            16        158 ns            0.94 V      86 s
+ff_cold     0.125 %          0            16        162 ns            1.37 V      89 s
 ==========  ===============  ===========  ========  ================  ==========  =========
-
-Before TCK was buffered, the same deck ran through at ss_hot with a monitor
-error of 0.26 % (step 8, settled to 0.1 % in 165 ns, Xqf at 0.94 V at most).
 
 Step 8, the change from code 7 of the I copy (148 uA) to code 0 of the Q
-copy (9.8 uA), is the worst read at every corner that ran. MON is within
-1 % of its final value 56 ns (tt) and 65 ns (ss_hot) after that change,
-80 ns and 83 ns after the reset to step 0, and within 34 ns after every
-other change. The largest Vce of the
+copy (9.8 uA), is the worst read at tt, ss_cold and ss_hot, and step 0,
+after the reset, at ff_cold. In the earlier runs with a 10 ns step at tt
+and ss_hot, MON was within 1 % of its final value 56 ns and 65 ns after the
+change to step 8, 80 ns and 83 ns after the reset to step 0, and within
+34 ns after every other change. The largest Vce of the
 follower that buffers the VGA input bias (Xqf) stays far below the kit's
 1.6 V. An earlier version of the deck (5 ns largest step, TCK high for half
 the dwell, the reset pulse before the steps) ran through at ff_cold with a
@@ -85,13 +82,13 @@ monitor error of 0.124 % and the follower at 1.37 V at most, so the Vce of
 1.616 V met on an earlier circuit (forquad design notes, Section 1) was not
 seen again.
 
-The transient uses gear integration, reltol = 1e-3 and a largest step of
-10 ns. The steps at tt spent about 100 time points on each change (40 on
-the TCK edge and the break edge, 20 on the make edge 12 ns later) and 5 to 6
-Newton iterations per time point at about 5 ms each, so the run is bounded
-by the 17 code changes, not by the dwell. A run at reltol = 1e-4 of an
-earlier schedule of the same steps (tt) gave the error of every step within
-0.005 % of these.
+The transient uses gear integration, reltol = 1e-3 and a largest step of 5
+ns (Section 5). With the 10 ns step the steps at tt spent about 100 time
+points on each change (40 on the TCK edge and the break edge, 20 on the make
+edge 12 ns later) and 5 to 6 Newton iterations per time point at about 5 ms
+each, so the run is bounded by the 17 code changes, not by the dwell. A run
+at reltol = 1e-4 of an earlier schedule of the same steps (tt) gave the
+error of every step within 0.005 % of these.
 
 3. Mode changes
 ===============
@@ -169,22 +166,24 @@ synthesis does in the routed block, and the counter counts at ff_cold with
 the 1 ns edge. ps_power at tt (36.91 mW), ps_powerup at the four corners
 and ps_modechange at tt and ff_cold give the same figures with the buffer.
 
-``ps_testmode`` still stops with timestep too small on a TCK edge or on the
-reset edge at ss_cold, ss_hot and ff_cold. Newton fails there for every
-step down to 1e-20 s, with the trouble reported at a node held by a low
-impedance: a logic input pin (P0, TEST, RST_N through 50 ohm), IREF, MON,
-a level-shifter output, or a diode-connected HBT of a VGA control core, of
-its B2 reference or of the I0v sink. The edge that stops the run moves with
-every change of tolerance or step. Before the buffer, none of these ran
-through at ss_cold: reltol 1e-4, abstol 1e-9 and 1e-8, vntol 1e-5, gmin
-1e-10, maxord 1, itl4 40, KLU, pivrel 1e-2. With the buffer, the table
-gives the settings tried at each corner; each ran through at some corners
-and stopped at others, so none was kept.
+With a largest step of 10 ns, ``ps_testmode`` then still stopped with
+timestep too small on a TCK edge or on the reset edge at ss_cold, ss_hot
+and ff_cold. Newton failed there for every step down to 1e-20 s, with the
+trouble reported at a node held by a low impedance: a logic input pin (P0,
+TEST, RST_N through 50 ohm), IREF, MON, a level-shifter output, or a
+diode-connected HBT of a VGA control core, of its B2 reference or of the
+I0v sink. The edge that stopped the run moved with every change of
+tolerance or step. Before the buffer, none of these ran through at
+ss_cold: reltol 1e-4, abstol 1e-9 and 1e-8, vntol 1e-5, gmin 1e-10, maxord
+1, itl4 40, KLU, pivrel 1e-2. With the buffer, the table gives the settings
+tried at each corner. A largest step of 5 ns (Sparse, the default shunt) is
+the one setting that ran through at all four, so the deck takes it.
 
 ==============================================  ======================  ======================  ======================  ======================
 Setting (gear, reltol 1e-3 unless given)        tt                      ss_cold                 ss_hot                  ff_cold
 ==============================================  ======================  ======================  ======================  ======================
-Sparse, largest step 10 ns (the deck)           through                 0.63 us                 3.03 us                 0.63 us
+Sparse, largest step 5 ns (the deck)            through                 through                 through                 through
+Sparse, largest step 10 ns                      through                 0.63 us                 3.03 us                 0.63 us
 KLU, largest step 2 ns                                                  2.83 us                                         0.83 us
 KLU, largest step 1 ns                                                                                                  1.04 us
 Sparse, largest step 2 ns                                                                                               through (see below)
@@ -192,6 +191,8 @@ Sparse, 10 ns, rshunt 1e10                                              through 
 Sparse, 2 ns, rshunt 1e10                                                                       through                 2.63 us
 Sparse, 10 ns, rshunt 1e9                       2.43 us                 through                 0.63 us                 through
 Sparse, 10 ns, abstol 1e-9, itl4 50             0.03 us                 2.04 us                 0.44 us                 0.63 us
+Sparse, 10 ns, itl4 100                                                 0.63 us                 3.03 us                 0.63 us
+Sparse, 5 ns, rshunt 1e10                       through                 through                 through                 2.44 us
 KLU, 10 ns, abstol 1e-9, itl4 50                0.63 us                 2.03 us                 0.44 us                 0.03 us
 ==============================================  ======================  ======================  ======================  ======================
 
@@ -203,13 +204,14 @@ ff_cold deck, the operating point converged directly in 12 iterations
 without the message, and the message then came in the transient, which
 still stopped at 0.63 us (trouble at an HBT of the Q polarity quad). A nan
 of the self-heating in the transient, after the one repair is spent, is
-therefore the likely cause of the stops; which device first gives it was
-not found.
+therefore the likely cause of the stops and of their sensitivity to the
+step; which device first gives it was not found. The figures of the runs
+that went through agree across settings (tt 0.085 to 0.097 %, ss_cold 0.146
+to 0.236 %, ss_hot 0.26 to 0.28 %, ff_cold 0.121 to 0.125 %).
 
 In the one run through at ff_cold with the default shunt (Sparse, 2 ns) the
 MON current followed every step, but the currents of the swap-switch
 devices that the deck saves held their values of the operating point
 through the whole transient, so the monitor error read 1266 % at step 15.
-The same saved device currents follow the steps at tt. This is not
-isolated either. The rows of the transient stay on the pending list with
-these records.
+The same saved device currents follow the steps at tt, and in every run
+with the 5 ns step at the four corners. This is not isolated either.

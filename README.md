@@ -37,7 +37,7 @@ The macro ports are listed below.
 
 The circuit was repaired after the review of the first circuit (the forquad design review, Section 4): the coils have a DC resistance of their own, every bias drop is an rppd, the VGA input current is mirrored, the VGA has its series-feedback phase compensation and a wider damped load, the quads have room for 0 dBm of overdrive, RFOUT has a bleed resistor, the level shifters hold a defined state without VDDL, each S2D side is two separate HBT units for matching, the S2D emitter resistors and the VGA input current were raised for input P1dB at ff_cold, and the bias arrays, the swap switch and the VGA pair are drawn and simulated from their extracted layouts, with estimated loads for the routes between blocks. After the review of the drawn core (Section 5 of the review) the dump base B2 of each VGA hangs from a divider of VCC, so that it follows neither IREF nor the rppd sheet, and the monitor mux parks the copy outputs at ground while the monitor is off. The control logic drives its step counter from TCK through one clock buffer, because a tester edge of 1 ns straight from the pin let the counter miss a bit at ff_cold (the forquad design notes, Section 8). The complex-gain model of the 64 states (forquad/model.py, the model notes in doc/notes/model.rst) is fitted to block runs at each corner, and the datasheet with the tester procedure is doc/datasheet.rst.
 
-The figures below come from the whole sign-off run of commit 41c5791 on a clean clone with an empty HOME (`.ci/run`, 2026-12-22), the same run that doc/datasheet.rst is generated from. The bias arrays, the swap switch and the VGA pair are their extracted layouts (wiring capacitance, parallel fingers merged); the quadrature generator, the S2D stages, the balun, the monitor mux, the level shifters and the logic cells are their SPICE netlists with estimated route loads. signoff prints "met on the schematic" for a macro row because not every block is drawn. Model rows are figures of the complex-gain model, fitted to block runs of the same netlists at the same corner.
+The figures below come from the whole sign-off run of commit 6eb84e8 on a clean clone with an empty HOME (`.ci/run`, 2026-12-22), the same run that doc/datasheet.rst is generated from. Every configuration ended SIGNOFF PASS. The bias arrays, the swap switch and the VGA pair are their extracted layouts (wiring capacitance, parallel fingers merged); the quadrature generator, the S2D stages, the balun, the monitor mux, the level shifters and the logic cells are their SPICE netlists with estimated route loads. signoff prints "met on the schematic" for a macro row because not every block is drawn. Model rows are figures of the complex-gain model, fitted to block runs of the same netlists at the same corner.
 
 | Row | Limit | Worst figure | Where | Range over corners |
 |---|---|---|---|---|
@@ -57,8 +57,8 @@ The figures below come from the whole sign-off run of commit 41c5791 on a clean 
 | stability, mu from 0.1 to 50 GHz | at least 1 | 1.047 at 0.1 GHz | ss_hot | 1.047 to 1.058 |
 | monitor_error, 32 steps (SWAP low and high) | at most 3 % | 0.18 % | ss_hot | 0.07 to 0.18 % |
 | monitor_error_mismatch, 8 samples | at most 3 % | 0.50 % | sample 2 | 0.24 to 0.50 % |
-| monitor_error_transient (project row, 16 test steps through the logic, ps_testmode) | at most 3 % | 0.085 % at tt | tt | stops with timestep too small at ss_cold, ss_hot and ff_cold; listed in signoff/pending |
-| testmode_limits_logic (project row, the same run) | 16 steps | 16 at tt | tt | the same stops; listed in signoff/pending |
+| monitor_error_transient (project row, 16 test steps through the logic, 200 ns dwell, ps_testmode) | at most 3 % | 0.27 % | ss_hot | 0.088 to 0.27 %; MON settled to 0.1 % within 158 to 163 ns |
+| testmode_limits_logic (project row, the same run) | 16 steps | 16 | every corner | no limit warning; Vce of the VGA input-bias follower at most 1.37 V (ff_cold) |
 | modechange_state_ok (project row, into test mode and back, ps_modechange) | 1 | 1 | tt and ff_cold | control-core currents within 0.06 % of their values before, 400 ns after the return |
 | MON range with the monitor error within 1 % (`make monrange`, commit 648f514, outside CI) | | 0 to 1.85 V | ss_hot | 0 to 1.85 V (ss_hot) up to 0 to 2.25 V (ff_cold) |
 | supply_power, worst state | at most 40 mW | 36.9 mW | tt | |
@@ -94,7 +94,7 @@ Block figures of the designers' benches (schematic unless said) are in doc/notes
 ![bias arrays layout](doc/plots/layout_fq_bias.png)
 ![VGA pair layout](doc/plots/layout_fq_vga_pair.png)
 
-Open items of the specification stand in signoff/pending, which CI prints: the test-step transient through the logic, which runs at tt and stops with timestep too small at the other three corners (the DC test mode notes, doc/notes/testmode.rst, Section 5), and its two rows. The planted faults are caught: the quadrature outputs exchanged (main_states_tt), the T high-pass shunt coil at 0.469 nH in place of 0.649 nH (model_phase_error), the swap bit slipped in the RTL (ctrl_bench) and, in the bias arrays' configuration, the width typo of the layout. The forquad design review and the forquad design notes, both in doc/, give the findings against the plan and the first circuit with the runs that cover them, and each design failure met so far with its cause and fix. The crossing runs are in doc/crossings.rst.
+signoff/pending, which CI prints, holds no row: every row, cell and fault of the specification is built and met. The planted faults are caught: the quadrature outputs exchanged (main_states_tt), the T high-pass shunt coil at 0.469 nH in place of 0.649 nH (model_phase_error), the swap bit slipped in the RTL (ctrl_bench) and, in the bias arrays' configuration, the width typo of the layout. The forquad design review and the forquad design notes, both in doc/, give the findings against the plan and the first circuit with the runs that cover them, and each design failure met so far with its cause and fix. The crossing runs are in doc/crossings.rst.
 
 ## 3. Use
 
@@ -131,24 +131,24 @@ The tree holds the following.
 
 ## 5. Run time
 
-The last whole CI run on a clean clone, of commit 41c5791 with an empty HOME, took 1011 s wall on 8 cores and 90.1 CPU-minutes of user and system time (5278.4 s and 128.4 s, measured with GNU time around `.ci/run`), against the 100 CPU-minutes and 30 minutes that CI aims at. It ended SIGNOFF OPEN for the macro, with every failing item on the pending list, and SIGNOFF PASS for every drawn block; the macro's rows took 669 s of the wall time and its planted faults 115 s. On a machine with 2 cores the same work needs at least 45 minutes.
+The last whole CI run on a clean clone, of commit 6eb84e8 with an empty HOME, took 951 s wall on 8 cores and 86.7 CPU-minutes of user and system time (5079.4 s and 121.9 s, measured with GNU time around `.ci/run`), against the 100 CPU-minutes and 30 minutes that CI aims at. Every configuration ended SIGNOFF PASS; the macro's rows took 624 s of the wall time and its planted faults 104 s. On a machine with 2 cores the same work needs at least 44 minutes.
 
 Every operating point of the state benches is solved directly by Newton, from start levels that benches/fq_shifted_guess.inc gives the nodes that only off or PMOS devices set, the level shifters' inner nodes and every HBT's thermal node, from the state's controls, the supply and the temperature; each state resets the circuit so that its own levels apply. The largest count is 20 iterations (ps_ac). A reset of the macro deck costs about as much as an operating point, so ps_dc checks IREF 10 % low and high from one reset of each state. The forquad design notes, Sections 6 and 7, give the rounds that led there. The table gives the wall time of each bench, summed over its runs from the run folders (each run is one single-threaded ngspice process).
 
 | Bench | Runs in CI | Time of all runs | What one run does |
 |---|---|---|---|
-| ps_ac | 4 corners + 8 mismatch samples | 19.8 min (93 to 108 s a run) | 64 operating points with the kit's limit check and supply power, S-parameters from 13.5 to 15.5 GHz on a 0.1 GHz grid |
-| ps_dc | 4 corners with IREF low and high + 8 mismatch samples at ss_cold | 14.7 min (62 to 100 s) | 64 states with the kit's limit check, at IREF 0.9 and 1.1 or at the nominal IREF |
-| ps_p1db | 4 corners | 9.3 min (134 to 143 s) | 64-state search at 14.5 GHz, a 16.5 ns stepped transient, a 3.3 ns transient at 0 dBm in state 15 |
-| ps_monitor | 4 corners + 8 mismatch samples | 6.4 min (30 to 34 s) | 32 operating points in test mode |
-| ps_stab | 4 corners | 6.0 min (88 to 92 s) | S-parameters of 64 states from 0.1 to 50 GHz |
-| model | 4 corners | 5.3 min (77 to 81 s) | quadrature generator, arrays, swap and VGA pair block runs, the model's fit, and the macro's 64 states at 14.5 GHz |
-| ps_testmode | 4 corners | 5.0 min (40 to 109 s) | 3.2 us transient through the logic, 16 test steps on TCK (stops early at three corners) |
-| ps_settle | 4 corners | 5.0 min (68 to 79 s) | 16 states, a 3 ns transient after a kick at RFIN |
-| ps_power | tt | 2.7 min | 12.8 us transient through the 64 states with the logic |
-| ps_powerup | 4 corners | 1.2 min (14 to 28 s) | 900 ns transient, VDDL held at 0 and then ramped |
+| ps_ac | 4 corners + 8 mismatch samples | 18.7 min (89 to 98 s a run) | 64 operating points with the kit's limit check and supply power, S-parameters from 13.5 to 15.5 GHz on a 0.1 GHz grid |
+| ps_dc | 4 corners with IREF low and high + 8 mismatch samples at ss_cold | 13.9 min (59 to 94 s) | 64 states with the kit's limit check, at IREF 0.9 and 1.1 or at the nominal IREF |
+| ps_p1db | 4 corners | 8.9 min (126 to 141 s) | 64-state search at 14.5 GHz, a 16.5 ns stepped transient, a 3.3 ns transient at 0 dBm in state 15 |
+| ps_monitor | 4 corners + 8 mismatch samples | 6.4 min (31 to 33 s) | 32 operating points in test mode |
+| ps_stab | 4 corners | 5.8 min (85 to 89 s) | S-parameters of 64 states from 0.1 to 50 GHz |
+| ps_testmode | 4 corners | 5.6 min (78 to 89 s) | 3.2 us transient through the logic, 16 test steps on TCK |
+| model | 4 corners | 5.2 min (76 to 81 s) | quadrature generator, arrays, swap and VGA pair block runs, the model's fit, and the macro's 64 states at 14.5 GHz |
+| ps_settle | 4 corners | 4.9 min (71 to 75 s) | 16 states, a 3 ns transient after a kick at RFIN |
+| ps_power | tt | 2.6 min | 12.8 us transient through the 64 states with the logic |
 | ctrl_flow, ctrl_sim | once | 1.0 min | OpenROAD flow of the logic, Icarus bench |
-| ps_modechange | tt, ff_cold | 0.9 min (28 to 29 s) | 850 ns transient into test mode and back |
-| model_fit | 4 corners | 0.8 min (12 to 14 s) | the model's block runs and its own figures |
-| planted faults of the macro | ps_ac at tt, model_fit at 4 corners, logic bench | 115 s wall | quadrature outputs exchanged; shunt coil of the T high-pass; swap bit slipped in the RTL |
+| ps_powerup | 4 corners | 1.0 min (12 to 21 s) | 900 ns transient, VDDL held at 0 and then ramped |
+| model_fit | 4 corners | 0.8 min (11 to 12 s) | the model's block runs and its own figures |
+| ps_modechange | tt, ff_cold | 0.7 min (19 to 21 s) | 850 ns transient into test mode and back |
+| planted faults of the macro | ps_ac at tt, model_fit at 4 corners, logic bench | 104 s wall | quadrature outputs exchanged; shunt coil of the T high-pass; swap bit slipped in the RTL |
 | fq_bias, fq_swap, fq_vga_pair configurations | once each | about 4 min wall | DRC, LVS, extraction and the block rows at their corners, the planted width fault |
