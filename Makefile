@@ -90,7 +90,9 @@ touchstone: deps
 # ----------------------------------------------------------------- datasheet
 # From one whole sign-off run: RUN is the folder holding forquad/ and the drawn
 # blocks' folders, COMMIT and DATE name the run. MON_RANGE, with MON_RANGE_RUN,
-# is the record of the MON range with 1 % monitor error, when there is one.
+# is the record of the MON range with 1 % monitor error (make monrange), and
+# MODEL_RECORDS, with MODEL_RECORDS_RUN, the model's 12 to 17 GHz records
+# (build/model of make model-records).
 
 RUN_COMMAND ?= .ci/run on a clean clone
 
@@ -98,7 +100,8 @@ datasheet: deps
 	@test -n "$(RUN)" -a -n "$(COMMIT)" -a -n "$(DATE)" || \
 	    { echo "datasheet: give RUN=folder COMMIT=hash DATE=yyyy-mm-dd"; exit 1; }
 	$(PYTHON) scripts/datasheet.py $(RUN) --commit $(COMMIT) --date $(DATE) --command "$(RUN_COMMAND)" \
-	    $(if $(MON_RANGE),--mon-range $(MON_RANGE) --mon-range-run "$(MON_RANGE_RUN)")
+	    $(if $(MON_RANGE),--mon-range $(MON_RANGE) --mon-range-run "$(MON_RANGE_RUN)") \
+	    $(if $(MODEL_RECORDS),--model-records $(MODEL_RECORDS) --model-records-run "$(MODEL_RECORDS_RUN)")
 
 # ----------------------------------------------------------------- records outside CI
 

@@ -2,7 +2,7 @@
    a clean clone) by the command below. Do not edit it, but run the command
    again on a new run folder.
 
-   python3 scripts/datasheet.py build/ci_run/signoff --commit 6eb84e8 --date 2026-12-22 --command '.ci/run on a clean clone' --mon-range build/monrange.csv --mon-range-run 'make monrange at commit 648f514, 2026-12-22'
+   python3 scripts/datasheet.py build/ci_run/signoff --commit 6eb84e8 --date 2026-12-22 --command '.ci/run on a clean clone' --mon-range build/monrange.csv --mon-range-run 'make monrange at commit 648f514, 2026-12-22' --model-records build/model --model-records-run 'make model-records at commit f105a87, 2026-12-22'
 
 ================================================================================
 forquad datasheet
@@ -594,6 +594,29 @@ errors are taken after the common phase offset and the mean gain are removed.
 .. figure:: plots/ds_compression.png
 
    Gain of the highest-gain state against the available input power, from the stepped transient of ps_p1db.
+
+7.1 Model from 12 to 17 GHz
+--------------------------------------------------------------------------------
+
+Beyond the band the figures come from the complex-gain model, fitted to the
+block runs of each corner (make model-records at commit f105a87, 2026-12-22,
+extracted drawn blocks and the schematics of the other cells), which agrees
+with the transistors at 14.5 GHz as the model_agreement row gives. The table
+gives the worst figure of each corner from 12 to 17 GHz and the frequency where
+it falls.
+
+=======  ====================  ===================  =================
+Corner   RMS phase error       RMS gain error       Mean gain
+=======  ====================  ===================  =================
+tt       0.96 deg at 17.0 GHz  0.16 dB at 12.0 GHz  -1.53 to 1.30 dB
+ss_cold  1.45 deg at 17.0 GHz  0.25 dB at 17.0 GHz  -3.24 to 0.63 dB
+ss_hot   1.48 deg at 17.0 GHz  0.26 dB at 17.0 GHz  -4.64 to -0.55 dB
+ff_cold  1.99 deg at 12.0 GHz  0.41 dB at 12.0 GHz  -1.23 to 2.99 dB
+=======  ====================  ===================  =================
+
+.. figure:: plots/ds_model_band.png
+
+   RMS phase error of the 64 states from the model, 12 to 17 GHz, with the band shaded.
 
 8. Layout of the drawn blocks
 ================================================================================

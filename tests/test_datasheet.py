@@ -266,3 +266,35 @@ def test_testmode_runs_without_the_bench(tmp_path):
     config, figures, macro = _testmode_macro(tmp_path, (160, 120), (0.1, 0.3))
     config["bench"] = []
     assert datasheet.testmode_runs(config, figures, macro) == []
+
+
+def _model_records(tmp_path, corners, rows):
+    for corner in corners:
+        lines = ["frequency_hz,rms_phase_error_deg,max_phase_error_deg,rms_gain_error_db,mean_gain_db"]
+        lines += ["%g,%g,%g,%g,%g" % row for row in rows]
+        (tmp_path / ("band_%s.csv" % corner)).write_text("\n".join(lines) + "\n")
+    return str(tmp_path)
+
+
+@pytest.mark.parametrize("rows, worst", [
+    ([(12e9, 0.9, 1.8, 0.2, -1.0), (14e9, 0.4, 0.8, 0.1, 1.0), (17e9, 1.1, 2.0, 0.3, 0.5)], (1.1, 17e9)),
+    ([(12e9, 1.1, 2.0, 0.3, 0.5), (14e9, 0.4, 0.8, 0.1, 1.0), (17e9, 0.9, 1.8, 0.2, -1.0)], (1.1, 12e9))])
+def test_model_records_known_answer(tmp_path, rows, worst):
+    folder = _model_records(tmp_path, ["tt", "ff_cold"], rows)
+    records = datasheet.model_records(folder, ["tt", "ff_cold"], "a run")
+    assert list(records["corners"]) == ["tt", "ff_cold"]
+    assert datasheet.worst_at(records["corners"]["tt"], "rms_phase_error_deg") == pytest.approx(worst)
+
+
+def test_model_records_missing_corner_or_run_fails(tmp_path):
+    folder = _model_records(tmp_path, ["tt"], [(12e9, 0.9, 1.8, 0.2, -1.0), (14e9, 0.4, 0.8, 0.1, 1.0)])
+    with pytest.raises(MeasurementError):
+        datasheet.model_records(folder, ["tt", "ff_cold"], "a run")
+    with pytest.raises(MeasurementError):
+        datasheet.model_records(folder, ["tt"], None)
+
+
+def test_model_records_falling_frequency_fails(tmp_path):
+    folder = _model_records(tmp_path, ["tt"], [(14e9, 0.9, 1.8, 0.2, -1.0), (12e9, 0.4, 0.8, 0.1, 1.0)])
+    with pytest.raises(MeasurementError):
+        datasheet.model_records(folder, ["tt"], "a run")

@@ -107,7 +107,7 @@ make test
 
 The sign-off run, which CI makes on every landing, is `signoff run` on each configuration in signoff/: fq_bias.toml, fq_swap.toml and fq_vga_pair.toml for the three drawn blocks (DRC, LVS, extraction and one row on the block alone), then forquad.toml for the macro. The macro configuration runs every bench at the corners tt, ss_cold, ss_hot and ff_cold, with eight fixed-seed mismatch samples at tt where the specification asks for them, simulates the bias arrays, the swap switch and the VGA pair from their extracted layouts, and holds each figure to the specification. The project needs the `signoff` command for this, as installed on the development machines. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending, which CI prints.
 
-`make layout` draws the bias arrays, the swap switch and the VGA pair from their scripts under layout/ (Magic, and KLayout for the bias block's two resistors and the VGA's steering units), extracts them with `signoff extract` and merges the parallel fingers of each extracted netlist (scripts/merge_parallel.py) into the netlists that the macro benches simulate. It also writes the start levels of the HBT thermal nodes for those netlists (scripts/guess_thermal.py), which benches/fq_shifted_guess.inc includes. Five records are too long for CI and are make targets: `make crossings` (block benches at the crossings of the ranges, tables in doc/crossings_tables.rst), `make mismatch30` (ps_ac at tt over 30 samples with the project's own seeds), `make p1db-iref` (ps_p1db at ff_cold with IREF 10 % low and high) `make model-records` (the model's 64 states from 12 to 17 GHz at the four corners, from the block runs of each corner, in build/model) and `make monrange` (the MON range over which the monitor error stays within 1 %, at the four corners, in build/monrange.csv). `make touchstone` writes one Touchstone file a state from the ps_ac run that `make ac` leaves (build/touchstone, not kept in the repository), and `make datasheet RUN=folder COMMIT=hash DATE=date` regenerates doc/datasheet.rst and its plots from the folder of one whole sign-off run.
+`make layout` draws the bias arrays, the swap switch and the VGA pair from their scripts under layout/ (Magic, and KLayout for the bias block's two resistors and the VGA's steering units), extracts them with `signoff extract` and merges the parallel fingers of each extracted netlist (scripts/merge_parallel.py) into the netlists that the macro benches simulate. It also writes the start levels of the HBT thermal nodes for those netlists (scripts/guess_thermal.py), which benches/fq_shifted_guess.inc includes. Five records are too long for CI and are make targets: `make crossings` (block benches at the crossings of the ranges, tables in doc/crossings_tables.rst), `make mismatch30` (ps_ac at tt over 30 samples with the project's own seeds), `make p1db-iref` (ps_p1db at ff_cold with IREF 10 % low and high) `make model-records` (the model's 64 states from 12 to 17 GHz at the four corners, from the block runs of each corner, in build/model) and `make monrange` (the MON range over which the monitor error stays within 1 %, at the four corners, in build/monrange.csv). `make touchstone` writes one Touchstone file a state from the ps_ac run that `make ac` leaves (build/touchstone, not kept in the repository), and `make datasheet RUN=folder COMMIT=hash DATE=date` regenerates doc/datasheet.rst and its plots from the folder of one whole sign-off run, with the records of `make monrange` and `make model-records` when MON_RANGE and MODEL_RECORDS name them.
 
 Python packages come from PyPI (numpy, scipy, pytest, matplotlib); ngspice, Yosys, Icarus Verilog, OpenROAD-flow-scripts and the IHP SG13G2 kit under PDK_ROOT must be installed.
 
