@@ -135,7 +135,7 @@ model-records: deps logic layout
 # MON voltage range of the monitor within 1 %, one CSV for the datasheet; a
 # corner that fails is written as such
 monrange: deps logic layout
-	-signoff sim -j 2 benches/monrange.toml ps_monrange --corner tt,ss_cold,ss_hot,ff_cold \
+	-signoff sim -j 2 $(CONFIG) ps_monrange --corner tt,ss_cold,ss_hot,ff_cold \
 	    --samples 0 --out build/monrange
 	$(PYTHON) scripts/monrange.py build/monrange build/monrange.csv tt ss_cold ss_hot ff_cold
 

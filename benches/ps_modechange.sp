@@ -10,26 +10,7 @@ ps_modechange -- normal mode into test mode and back, phase word held
 .param word = 45  enter = 50n  dwell = 200n  back = 400n
 .csparam word = {word}  enter = {enter}  dwell = {dwell}  back = {back}
 
-* supplies, reference and tester
-vcc    vcc    0  dc {vdd}
-vddl   vddl   0  dc {vddl}
-iref   vcc    iref  dc 100u
-rmon   mon    tester  50
-vmon   tester 0  dc 1.8
-
-* phase word held
-vp0    w0     0  dc {vddl*(floor(word/1) - 2*floor(word/2))}
-vp1    w1     0  dc {vddl*(floor(word/2) - 2*floor(word/4))}
-vp2    w2     0  dc {vddl*(floor(word/4) - 2*floor(word/8))}
-vp3    w3     0  dc {vddl*(floor(word/8) - 2*floor(word/16))}
-vp4    w4     0  dc {vddl*(floor(word/16) - 2*floor(word/32))}
-vp5    w5     0  dc {vddl*floor(word/32)}
-rp0    w0     p0  50
-rp1    w1     p1  50
-rp2    w2     p2  50
-rp3    w3     p3  50
-rp4    w4     p4  50
-rp5    w5     p5  50
+.include benches/fq_top_tester.inc
 
 * tester controls, 1 ns edges
 * RST_N is low through the operating point and released at 20 ns. TEST rises
@@ -40,26 +21,6 @@ rp5    w5     p5  50
 vtest  wtest  0  pwl(0 0 {enter} 0 {enter+1n} {vddl} {enter+2*dwell} {vddl} {enter+2*dwell+1n} 0)
 vrst   wrst   0  pwl(0 0 20n 0 21n {vddl})
 vtck   wtck   0  pulse(0 {vddl} {enter+dwell} 1n 1n 20n 1)
-rtest  wtest  test   50
-rrst   wrst   rst_n  50
-rtck   wtck   tck    50
-
-* pin and route load of each control input
-cp0    p0     0  100f
-cp1    p1     0  100f
-cp2    p2     0  100f
-cp3    p3     0  100f
-cp4    p4     0  100f
-cp5    p5     0  100f
-ctest  test   0  100f
-crst   rst_n  0  100f
-ctck   tck    0  100f
-
-* 50 ohm ports
-rsrc   rfin  0  50
-rload  rfout 0  50
-
-xtop rfin rfout iref mon p0 p1 p2 p3 p4 p5 test tck rst_n vcc vddl 0  fq_top
 
 .control
 save vmon#branch vcc

@@ -579,3 +579,55 @@ with their cause and fix. The DC test mode notes, Section 5, give the runs.
        through at the four corners (the DC test mode notes, Section 5). The
        figures of the runs that went through agree across settings within
        0.1 % of monitor error.
+   * - In one run through at ff_cold (Sparse, largest step 2 ns) the
+       saved currents of the swap-switch devices held their values of the
+       operating point for the whole transient while MON followed every
+       step, so the monitor error read 1266 %.
+     - Not isolated; the same saved currents follow the steps at tt and in
+       every run of the deck with the 5 ns step.
+     - None beyond the 5 ns step. The post fails the row on such a reading,
+       so a frozen reading cannot pass.
+
+9. Model and datasheet
+================================================================================
+
+The table lists the failures met while building the complex-gain model and
+the datasheet generator, with their cause and fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Every operating point of the model's block decks fell back to
+       dynamic gmin stepping (about 760 iterations, 1.4 s each).
+     - The block decks started from zero, with the same off-device and
+       PMOS-only nodes as the macro.
+     - The decks take the start levels of benches/fq_shifted_guess.inc with
+       the core's prefix removed (scripts/model_bench.py writes them); each
+       operating point converges directly in 15 to 20 iterations.
+   * - Changing the codes of the block decks with ``alter`` and no reset
+       sent dynamic gmin stepping to failure and true gmin stepping to about
+       2100 iterations a point.
+     - The start levels of the previous code stayed in force.
+     - One reset for each code and swap position, about 0.28 s each on the
+       block decks.
+   * - A record named ``$swap.txt`` in a deck was written under another
+       name.
+     - ngspice reads ``$swap.txt`` as a variable named ``swap.txt``.
+     - File names are written as ``{$pick}_{$swap}``.
+   * - The model's block deck read the control currents through two 0 V
+       sources placed between the swap switch and the VGA pair.
+     - An ammeter between blocks, which the benches avoid.
+     - The deck reads the currents of the swap devices, as ps_monitor does;
+       the model's figures at tt were rerun on it.
+   * - The datasheet generator stopped on the run of the paired IREF check:
+       "no op_limits_iref row with iref_scale".
+     - The row moved from one run per iref_scale to one run with
+       iref_spread, and the generator knew only the first.
+     - The generator reads the tolerance from either form, with a test of
+       both.
+   * - The datasheet generator could not read the MON range record.
+     - It expected two lines of text, while ``make monrange`` writes one
+       CSV row a corner.
+     - The generator reads the CSV, takes the span that every corner holds
+       and prints the table of the corners; a corner without a run fails.

@@ -15,7 +15,7 @@ import sys
 
 import numpy as np
 
-from . import BAND_HZ, CENTRE_HZ, STATES, MeasurementError
+from . import BAND_HZ, CENTRE_HZ, STATES, MeasurementError, report
 from . import compression, control, monitor, phase, testmode, twoport
 from .ngspice import check_log, newton_iterations, read_table, read_values
 
@@ -354,14 +354,7 @@ def main(argv):
     if not folder:
         print("post: no run folder and no SIGNOFF_DIR", file=sys.stderr)
         return 2
-    try:
-        figures = run(argv[1], folder)
-    except MeasurementError as error:
-        print("post %s: %s" % (argv[1], error), file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print("%s = %.6g" % (name, value))
-    return 0
+    return report("post %s" % argv[1], lambda: run(argv[1], folder))
 
 
 if __name__ == "__main__":

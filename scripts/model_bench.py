@@ -23,7 +23,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from forquad import MeasurementError, STATES, model, phase  # noqa: E402
+from forquad import MeasurementError, STATES, model, phase, report  # noqa: E402
 from forquad.ngspice import check_log  # noqa: E402
 
 DECKS = "benches/model"
@@ -176,19 +176,10 @@ def main(argv):
         print("model_bench: run it as a signoff command bench (SIGNOFF_DIR, _HEADER, _NETLIST)", file=sys.stderr)
         return 2
     root = os.getcwd()
-    try:
-        if argv[1] == "compare":
-            figures = compare(root, folder)
-        elif argv[1] == "fit":
-            figures = fit(root, folder, BANDS["fit"])[2]
-        else:
-            figures = records(root, folder)
-    except (MeasurementError, OSError) as error:
-        print("model_bench %s: %s" % (argv[1], error), file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print("%s = %.6g" % (name, value))
-    return 0
+    produce = {"compare": lambda: compare(root, folder),
+               "fit": lambda: fit(root, folder, BANDS["fit"])[2],
+               "records": lambda: records(root, folder)}[argv[1]]
+    return report("model_bench %s" % argv[1], produce, (MeasurementError, OSError))
 
 
 if __name__ == "__main__":

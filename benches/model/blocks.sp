@@ -42,8 +42,9 @@ foreach swap 0 1
     reset
     op
     rusage totiter
-    let ictrli = i(vctrli)
-    let ictrlq = i(vctrlq)
+    * each control core takes the current of its two swap devices, one of them off
+    let ictrli = abs(@n.xswap.xsai.nsg13_hv_pmos[ids]) + abs(@n.xswap.xsbi.nsg13_hv_pmos[ids])
+    let ictrlq = abs(@n.xswap.xsaq.nsg13_hv_pmos[ids]) + abs(@n.xswap.xsbq.nsg13_hv_pmos[ids])
     echo "ctrli_{$pick}_{$swap} = $&ictrli" >> blocks_dc.txt
     echo "ctrlq_{$pick}_{$swap} = $&ictrlq" >> blocks_dc.txt
     destroy all

@@ -6,7 +6,8 @@
 * levels of benches/fq_shifted_guess.inc apply with the core's prefix taken
 * off. QI and QQ are left for the deck to drive.
 
-* controls at the level-shifter outputs, each 0 or 1 from c0 to c7, sw, pi, pq
+* controls at the level-shifter outputs, each 0 or 1 from c0 to c7, sw, pi, pq;
+* the shifters' outputs swing rail to rail, so static rails stand for them here
 vcb0   codeb0 0  dc {(1 - c0)*vdd}
 vcb1   codeb1 0  dc {(1 - c1)*vdd}
 vcb2   codeb2 0  dc {(1 - c2)*vdd}
@@ -40,12 +41,10 @@ xs2di  outi poli polib outp outn ibti vcc 0              fq_s2d
 xs2dq  outq polq polqb outp outn ibtq vcc 0              fq_s2d
 xbal   outp outn rfout vcc 0                             fq_balun
 
-* bias, swap and monitor; the control currents are read in vctrli and vctrlq
+* bias, swap and monitor; the control currents are read from the swap devices
 xbias  iref codeb0 codeb1 codeb2 codeb3 codeb4 codeb5 codeb6 codeb7 monen
 +      ia ib iac ibc ibvi ibvq ibti ibtq vcc 0           fq_bias
-xswap  ia ib iac ibc sw swb swi swq cpi cpq vcc 0        fq_swap
-vctrli swi    ctrli  dc 0
-vctrlq swq    ctrlq  dc 0
+xswap  ia ib iac ibc sw swb ctrli ctrlq cpi cpq vcc 0    fq_swap
 xmux   cpi cpq moni monib monq monqb mon vcc 0           fq_monmux
 
 * estimated wire loads of the routes between blocks, as in fq_core

@@ -123,7 +123,7 @@ and 15 at phase word 0, the largest and smallest current of each copy. The
 controls are set at the level-shifter inputs and each sweep starts from the
 state's own start levels, as in ``ps_monitor``. The range is the span about
 1.8 V over which the monitor error of all four steps stays within 1 %. The
-table gives the figures of ``signoff sim benches/monrange.toml
+table gives the figures of ``signoff sim signoff/forquad.toml
 ps_monrange`` at each corner, from the extracted drawn blocks and the
 schematics of the other cells, and ``make monrange`` writes the same table
 to build/monrange.csv.
