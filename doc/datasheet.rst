@@ -1,8 +1,8 @@
-.. Generated from the sign-off run of commit 6eb84e8 (2026-12-22, .ci/run on
+.. Generated from the sign-off run of commit 69de0be (2026-12-22, .ci/run on
    a clean clone) by the command below. Do not edit it, but run the command
    again on a new run folder.
 
-   python3 scripts/datasheet.py build/ci_run/signoff --commit 6eb84e8 --date 2026-12-22 --command '.ci/run on a clean clone' --mon-range build/monrange.csv --mon-range-run 'make monrange at commit 648f514, 2026-12-22' --model-records build/model --model-records-run 'make model-records at commit f105a87, 2026-12-22'
+   python3 scripts/datasheet.py build/ci_run/signoff --commit 69de0be --date 2026-12-22 --command '.ci/run on a clean clone' --mon-range build/monrange.csv --mon-range-run 'make monrange at commit 648f514, 2026-12-22' --model-records build/model --model-records-run 'make model-records at commit f105a87, 2026-12-22'
 
 ================================================================================
 forquad datasheet
@@ -16,7 +16,7 @@ V sg13_lv standard cells, and a DC test mode lets a production tester check
 every bias state without RF equipment. All errors are untrimmed, and there is
 no calibration.
 
-Every figure of this datasheet comes from the sign-off run of commit 6eb84e8,
+Every figure of this datasheet comes from the sign-off run of commit 69de0be,
 made on 2026-12-22 by .ci/run on a clean clone, unless the text says otherwise.
 
 1. Description
@@ -227,7 +227,7 @@ report calls its rows met on the schematic, because not every block is drawn.
 --------------------------------------------------------------------------------
 
 The table gives every row of the macro configuration, in the order of the
-specification, for the run of commit 6eb84e8 (2026-12-22).
+specification, for the run of commit 69de0be (2026-12-22).
 
 .. list-table::
    :header-rows: 1

@@ -55,7 +55,7 @@ after a change until MON stays within 0.1 % of its value at the read, which
 shows how much of the 200 ns budget is used.
 
 The table gives the figures of the clean-clone sign-off run of commit
-6eb84e8 (``.ci/run``, 2026-12-22), with the logic netlist that buffers TCK
+69de0be (``.ci/run``, 2026-12-22), with the logic netlist that buffers TCK
 (Section 5) and a largest step of 5 ns, from the extracted bias arrays, swap
 switch and VGA pair and the schematics of the other cells. The time is the
 wall time of the run, one single-threaded ngspice process.
@@ -63,10 +63,10 @@ wall time of the run, one single-threaded ngspice process.
 ==========  ===============  ===========  ========  ================  ==========  =========
 Corner      Monitor error    Worst step   Steps     Settle, 0.1 %     VCE of Xqf  Time
 ==========  ===============  ===========  ========  ================  ==========  =========
-tt          0.088 %          8            16        163 ns            1.18 V      78 s
-ss_cold     0.146 %          8            16        160 ns            0.98 V      85 s
-ss_hot      0.271 %          8            16        158 ns            0.94 V      86 s
-ff_cold     0.125 %          0            16        162 ns            1.37 V      89 s
+tt          0.088 %          8            16        163 ns            1.18 V      85 s
+ss_cold     0.146 %          8            16        160 ns            0.98 V      98 s
+ss_hot      0.271 %          8            16        158 ns            0.94 V      89 s
+ff_cold     0.125 %          0            16        162 ns            1.37 V      100 s
 ==========  ===============  ===========  ========  ================  ==========  =========
 
 Step 8, the change from code 7 of the I copy (148 uA) to code 0 of the Q

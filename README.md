@@ -37,7 +37,7 @@ The macro ports are listed below.
 
 The circuit was repaired after the review of the first circuit (the forquad design review, Section 4): the coils have a DC resistance of their own, every bias drop is an rppd, the VGA input current is mirrored, the VGA has its series-feedback phase compensation and a wider damped load, the quads have room for 0 dBm of overdrive, RFOUT has a bleed resistor, the level shifters hold a defined state without VDDL, each S2D side is two separate HBT units for matching, the S2D emitter resistors and the VGA input current were raised for input P1dB at ff_cold, and the bias arrays, the swap switch and the VGA pair are drawn and simulated from their extracted layouts, with estimated loads for the routes between blocks. After the review of the drawn core (Section 5 of the review) the dump base B2 of each VGA hangs from a divider of VCC, so that it follows neither IREF nor the rppd sheet, and the monitor mux parks the copy outputs at ground while the monitor is off. The control logic drives its step counter from TCK through one clock buffer, because a tester edge of 1 ns straight from the pin let the counter miss a bit at ff_cold (the forquad design notes, Section 8). The complex-gain model of the 64 states (forquad/model.py, the model notes in doc/notes/model.rst) is fitted to block runs at each corner, and the datasheet with the tester procedure is doc/datasheet.rst.
 
-The figures below come from the whole sign-off run of commit 6eb84e8 on a clean clone with an empty HOME (`.ci/run`, 2026-12-22), the same run that doc/datasheet.rst is generated from. Every configuration ended SIGNOFF PASS. The bias arrays, the swap switch and the VGA pair are their extracted layouts (wiring capacitance, parallel fingers merged); the quadrature generator, the S2D stages, the balun, the monitor mux, the level shifters and the logic cells are their SPICE netlists with estimated route loads. signoff prints "met on the schematic" for a macro row because not every block is drawn. Model rows are figures of the complex-gain model, fitted to block runs of the same netlists at the same corner.
+The figures below come from the whole sign-off run of commit 69de0be on a clean clone with an empty HOME (`.ci/run`, 2026-12-22), the same run that doc/datasheet.rst is generated from. Every configuration ended SIGNOFF PASS. The bias arrays, the swap switch and the VGA pair are their extracted layouts (wiring capacitance, parallel fingers merged); the quadrature generator, the S2D stages, the balun, the monitor mux, the level shifters and the logic cells are their SPICE netlists with estimated route loads. signoff prints "met on the schematic" for a macro row because not every block is drawn. Model rows are figures of the complex-gain model, fitted to block runs of the same netlists at the same corner.
 
 | Row | Limit | Worst figure | Where | Range over corners |
 |---|---|---|---|---|
@@ -131,24 +131,24 @@ The tree holds the following.
 
 ## 5. Run time
 
-The last whole CI run on a clean clone, of commit 6eb84e8 with an empty HOME, took 951 s wall on 8 cores and 86.7 CPU-minutes of user and system time (5079.4 s and 121.9 s, measured with GNU time around `.ci/run`), against the 100 CPU-minutes and 30 minutes that CI aims at. Every configuration ended SIGNOFF PASS; the macro's rows took 624 s of the wall time and its planted faults 104 s. On a machine with 2 cores the same work needs at least 44 minutes.
+The last whole CI run on a clean clone, of commit 69de0be with an empty HOME, took 1011 s wall on 8 cores and 92.9 CPU-minutes of user and system time (5443.1 s and 128.2 s, measured with GNU time around `.ci/run`), against the 100 CPU-minutes and 30 minutes that CI aims at. Every configuration ended SIGNOFF PASS; the macro's rows took 673 s of the wall time and its planted faults 108 s. On a machine with 2 cores the same work needs at least 46 minutes.
 
 Every operating point of the state benches is solved directly by Newton, from start levels that benches/fq_shifted_guess.inc gives the nodes that only off or PMOS devices set, the level shifters' inner nodes and every HBT's thermal node, from the state's controls, the supply and the temperature; each state resets the circuit so that its own levels apply. The largest count is 20 iterations (ps_ac). A reset of the macro deck costs about as much as an operating point, so ps_dc checks IREF 10 % low and high from one reset of each state. The forquad design notes, Sections 6 and 7, give the rounds that led there. The table gives the wall time of each bench, summed over its runs from the run folders (each run is one single-threaded ngspice process).
 
 | Bench | Runs in CI | Time of all runs | What one run does |
 |---|---|---|---|
-| ps_ac | 4 corners + 8 mismatch samples | 18.7 min (89 to 98 s a run) | 64 operating points with the kit's limit check and supply power, S-parameters from 13.5 to 15.5 GHz on a 0.1 GHz grid |
-| ps_dc | 4 corners with IREF low and high + 8 mismatch samples at ss_cold | 13.9 min (59 to 94 s) | 64 states with the kit's limit check, at IREF 0.9 and 1.1 or at the nominal IREF |
-| ps_p1db | 4 corners | 8.9 min (126 to 141 s) | 64-state search at 14.5 GHz, a 16.5 ns stepped transient, a 3.3 ns transient at 0 dBm in state 15 |
-| ps_monitor | 4 corners + 8 mismatch samples | 6.4 min (31 to 33 s) | 32 operating points in test mode |
-| ps_stab | 4 corners | 5.8 min (85 to 89 s) | S-parameters of 64 states from 0.1 to 50 GHz |
-| ps_testmode | 4 corners | 5.6 min (78 to 89 s) | 3.2 us transient through the logic, 16 test steps on TCK |
-| model | 4 corners | 5.2 min (76 to 81 s) | quadrature generator, arrays, swap and VGA pair block runs, the model's fit, and the macro's 64 states at 14.5 GHz |
-| ps_settle | 4 corners | 4.9 min (71 to 75 s) | 16 states, a 3 ns transient after a kick at RFIN |
-| ps_power | tt | 2.6 min | 12.8 us transient through the 64 states with the logic |
-| ctrl_flow, ctrl_sim | once | 1.0 min | OpenROAD flow of the logic, Icarus bench |
-| ps_powerup | 4 corners | 1.0 min (12 to 21 s) | 900 ns transient, VDDL held at 0 and then ramped |
-| model_fit | 4 corners | 0.8 min (11 to 12 s) | the model's block runs and its own figures |
-| ps_modechange | tt, ff_cold | 0.7 min (19 to 21 s) | 850 ns transient into test mode and back |
-| planted faults of the macro | ps_ac at tt, model_fit at 4 corners, logic bench | 104 s wall | quadrature outputs exchanged; shunt coil of the T high-pass; swap bit slipped in the RTL |
+| ps_ac | 4 corners + 8 mismatch samples | 20.0 min (90 to 115 s a run) | 64 operating points with the kit's limit check and supply power, S-parameters from 13.5 to 15.5 GHz on a 0.1 GHz grid |
+| ps_dc | 4 corners with IREF low and high + 8 mismatch samples at ss_cold | 15.4 min (65 to 104 s) | 64 states with the kit's limit check, at IREF 0.9 and 1.1 or at the nominal IREF |
+| ps_p1db | 4 corners | 9.8 min (139 to 154 s) | 64-state search at 14.5 GHz, a 16.5 ns stepped transient, a 3.3 ns transient at 0 dBm in state 15 |
+| ps_monitor | 4 corners + 8 mismatch samples | 6.3 min (30 to 35 s) | 32 operating points in test mode |
+| ps_stab | 4 corners | 5.8 min (86 to 88 s) | S-parameters of 64 states from 0.1 to 50 GHz |
+| ps_testmode | 4 corners | 6.2 min (85 to 100 s) | 3.2 us transient through the logic, 16 test steps on TCK |
+| model | 4 corners | 5.5 min (81 to 87 s) | quadrature generator, arrays, swap and VGA pair block runs, the model's fit, and the macro's 64 states at 14.5 GHz |
+| ps_settle | 4 corners | 5.4 min (79 to 84 s) | 16 states, a 3 ns transient after a kick at RFIN |
+| ps_power | tt | 2.7 min | 12.8 us transient through the 64 states with the logic |
+| ctrl_flow, ctrl_sim | once | 1.1 min | OpenROAD flow of the logic, Icarus bench |
+| ps_powerup | 4 corners | 1.1 min (14 to 23 s) | 900 ns transient, VDDL held at 0 and then ramped |
+| model_fit | 4 corners | 0.8 min (12 to 13 s) | the model's block runs and its own figures |
+| ps_modechange | tt, ff_cold | 0.7 min (20 to 24 s) | 850 ns transient into test mode and back |
+| planted faults of the macro | ps_ac at tt, model_fit at 4 corners, logic bench | 108 s wall | quadrature outputs exchanged; shunt coil of the T high-pass; swap bit slipped in the RTL |
 | fq_bias, fq_swap, fq_vga_pair configurations | once each | about 4 min wall | DRC, LVS, extraction and the block rows at their corners, the planted width fault |
