@@ -782,12 +782,11 @@ fault on a shared line is seen.
 9.5 Test time
 --------------------------------------------------------------------------------
 
-A code change settles within 200 ns. Each step is given a dwell of 1000 ns. The
-MON current is measured no sooner than 200 ns after the TCK edge, which leaves
-800 ns for the measurement. With this dwell the 32 steps of both passes take 32
-us, plus the supply ramp, the RST_N pulse and the repeated readings below. A
-tester whose current measurement takes longer lengthens the dwell to 200 ns
-plus its measurement time.
+Each step is given a dwell of 1000 ns. The MON current is measured no sooner
+than 200 ns after the TCK edge, which leaves 800 ns for the measurement. With
+this dwell the 32 steps of both passes take 32 us, plus the supply ramp, the
+RST_N pulse and the repeated readings below. A tester whose current measurement
+takes longer lengthens the dwell to 200 ns plus its measurement time.
 
 Two steps of each pass settle more slowly than a code change. They are step 0,
 where TEST rises in the first pass and MONI replaces MONQ in the second, and
@@ -803,10 +802,14 @@ these two steps until two readings agree within its accuracy.
 The test-step transient through the logic (ps_testmode) takes the 16 steps of
 the first pass on TCK with a 200 ns dwell at tt, ss_cold, ss_hot and ff_cold,
 the change from MONI to MONQ at step 8 and the reset back to step 0 after MONQ
-included, from an operating point already in test mode. MON settles to within
-0.1 % of its reading within 163 ns of every change, and the monitor error at
-the end of each dwell is at most 0.2707 %. The rise of TEST itself was not
-simulated with MON read.
+included, from an operating point already in test mode. At the end of each 200
+ns dwell the monitor error is at most 0.2707 %. From at most 163 ns after every
+change on, MON stays within 0.1 % of its reading at the end of that 200 ns
+dwell. MON itself is then still approaching its settled value, on the tail of
+the bias gate line. At slow process and 85 C it is not yet within 0.1 % of that
+value 200 ns after a code change, so a reading taken later can differ from the
+reading at 200 ns by more than 0.1 %. The rise of TEST itself was not simulated
+with MON read.
 
 9.6 MON voltage range
 --------------------------------------------------------------------------------

@@ -506,5 +506,5 @@ failing case, the repair and the run or test that now covers it.
      - None in the circuit; the tester's dwell a step allows for it.
      - Row monitor_error_transient (ps_testmode, the 16 test steps through
        the logic at the four corners), which reads MON at the end of each
-       200 ns dwell: MON settles to 0.1 % within 158 to 163 ns (the DC test
-       mode notes, Section 2).
+       200 ns dwell: MON is within 0.1 % of that reading from 158 to 163 ns
+       after each change on (the DC test mode notes, Section 2).

@@ -87,7 +87,7 @@ def settle_time(time, wave, start, end, tolerance=SETTLE_TOLERANCE):
     final = _read(time, wave, at)
     _read(time, wave, start)
     if final == 0:
-        raise MeasurementError("the settled value is zero")
+        raise MeasurementError("the value at the read is zero")
     inside = (time > start) & (time < at)
     if np.count_nonzero(inside) < 2:
         raise MeasurementError("fewer than two points from %.4g to %.4g s" % (start, at))

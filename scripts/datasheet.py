@@ -828,12 +828,12 @@ def tester_section(context):
         "seen.")
 
     add(heading("9.5 Test time", "-"))
-    add("A code change settles within %d ns. Each step is given a dwell of %d ns. The MON "
-        "current is measured no sooner than %d ns after the TCK edge, which leaves %d ns for the "
-        "measurement. With this dwell the %d steps of both passes take %.0f us, plus the supply "
-        "ramp, the RST_N pulse and the repeated readings below. A tester whose current "
-        "measurement takes longer lengthens the dwell to %d ns plus its measurement time."
-        % (SETTLE_NS, DWELL_NS, SETTLE_NS, DWELL_NS - SETTLE_NS, monitor.STEPS,
+    add("Each step is given a dwell of %d ns. The MON current is measured no sooner than %d ns "
+        "after the TCK edge, which leaves %d ns for the measurement. With this dwell the %d steps "
+        "of both passes take %.0f us, plus the supply ramp, the RST_N pulse and the repeated "
+        "readings below. A tester whose current measurement takes longer lengthens the dwell to "
+        "%d ns plus its measurement time."
+        % (DWELL_NS, SETTLE_NS, DWELL_NS - SETTLE_NS, monitor.STEPS,
            monitor.STEPS * DWELL_NS / 1000, SETTLE_NS))
     add("Two steps of each pass settle more slowly than a code change. They are step 0, where "
         "TEST rises in the first pass and MONI replaces MONQ in the second, and step 8, where "
@@ -849,13 +849,18 @@ def tester_section(context):
     if testmode:
         add("The test-step transient through the logic (%s) takes the 16 steps of the first pass "
             "on TCK with a 200 ns dwell at %s, the change from MONI to MONQ at step 8 and the reset "
-            "back to step 0 after MONQ included, from an operating point already in test mode. MON "
-            "settles to within 0.1 %% of its reading within %s ns of every change, and the monitor "
-            "error at the end of each dwell is at most %s %%. The rise of TEST itself was not "
-            "simulated with MON read."
+            "back to step 0 after MONQ included, from an operating point already in test mode. At "
+            "the end of each 200 ns dwell the monitor error is at most %s %%. From at most %s ns "
+            "after every change on, MON stays within 0.1 %% of its reading at the end of that "
+            "200 ns dwell. MON itself is then still approaching its settled value, on the tail of "
+            "the bias gate line. At slow process and 85 C it is not yet within 0.1 %% of that "
+            "value %d ns after a code change, so a reading taken later can differ from the "
+            "reading at %d ns by more than 0.1 %%. The rise of TEST itself was not simulated with "
+            "MON read."
             % (TESTMODE_BENCH, series([where for where, _, _ in testmode]),
+               number(max(error for _, error, _ in testmode)),
                number(round(max(settle for _, _, settle in testmode))),
-               number(max(error for _, error, _ in testmode))))
+               SETTLE_NS, SETTLE_NS))
 
     add(heading("9.6 MON voltage range", "-"))
     if context["mon_range"]:

@@ -51,8 +51,9 @@ the control core of the VGA that the step monitors, the sum of the currents
 of its two swap-switch devices (as in ``ps_monitor``), over the latter. A
 step counts in ``steps_checked`` when CODEB0 to 7, MONI, MONQ, SW, POLI and
 POLQ hold the step's decode at the read. ``settle_ns`` is the longest time
-after a change until MON stays within 0.1 % of its value at the read, which
-shows how much of the 200 ns budget is used.
+after a change until MON stays within 0.1 % of its value at the read, 1 ns
+before the end of the 200 ns dwell. It is referred to that reading, not to
+the value MON settles to later on the tail of the bias gate line.
 
 The table gives the figures of the clean-clone sign-off run of commit
 69de0be (``.ci/run``, 2026-12-22), with the logic netlist that buffers TCK

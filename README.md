@@ -57,7 +57,7 @@ The figures below come from the whole sign-off run of commit 69de0be on a clean 
 | stability, mu from 0.1 to 50 GHz | at least 1 | 1.047 at 0.1 GHz | ss_hot | 1.047 to 1.058 |
 | monitor_error, 32 steps (SWAP low and high) | at most 3 % | 0.18 % | ss_hot | 0.07 to 0.18 % |
 | monitor_error_mismatch, 8 samples | at most 3 % | 0.50 % | sample 2 | 0.24 to 0.50 % |
-| monitor_error_transient (project row, 16 test steps through the logic, 200 ns dwell, ps_testmode) | at most 3 % | 0.27 % | ss_hot | 0.088 to 0.27 %; MON settled to 0.1 % within 158 to 163 ns |
+| monitor_error_transient (project row, 16 test steps through the logic, 200 ns dwell, ps_testmode) | at most 3 % | 0.27 % | ss_hot | 0.088 to 0.27 %; MON within 0.1 % of its reading at the end of the 200 ns dwell from 158 to 163 ns after each change on |
 | testmode_limits_logic (project row, the same run) | 16 steps | 16 | every corner | no limit warning; Vce of the VGA input-bias follower at most 1.37 V (ff_cold) |
 | modechange_state_ok (project row, into test mode and back, ps_modechange) | 1 | 1 | tt and ff_cold | control-core currents within 0.06 % of their values before, 400 ns after the return |
 | MON range with the monitor error within 1 % (`make monrange`, commit 648f514, outside CI) | | 0 to 1.85 V | ss_hot | 0 to 1.85 V (ss_hot) up to 0 to 2.25 V (ff_cold) |
