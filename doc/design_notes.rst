@@ -523,6 +523,13 @@ iterations of each operating point count.
        directly in 28 iterations.
      - Not fixed. The row holds, and the fall-backs cost about 30 s of CPU
        in that one run.
+   * - The clean-clone CI run of commit d55a8fc took 164.4 CPU-minutes,
+       against 92.9 for 69de0be, over the 100 CPU-minutes that CI aims at.
+     - The machine: an AMD EPYC of family 23, model 1, at 2.0 GHz. The
+       change touched no simulated input, and every stage took 1.7 to 1.8
+       times as long as before.
+     - None yet. It stays within the 240 CPU-minutes that 120 minutes on 2
+       cores allow; the README records both runs.
 
 8. Test mode through the logic
 ================================================================================
@@ -587,6 +594,13 @@ with their cause and fix. The DC test mode notes, Section 5, give the runs.
        every run of the deck with the 5 ns step.
      - None beyond the 5 ns step. The post fails the row on such a reading,
        so a frozen reading cannot pass.
+   * - A hand run of ps_testmode with a 1 us dwell (``--at dwell=1u``,
+       the deck's 5 ns step) stopped with timestep too small at tt at
+       3.03 us, on the TCK edge of step 4, at IREF; at ss_hot it ran
+       through.
+     - Not isolated; the same kind of stop as the row above, which moves
+       with the step, the tolerances and the length of the run.
+     - None. The datasheet quotes the ss_hot run and says that tt stopped.
 
 9. Model and datasheet
 ================================================================================
@@ -631,3 +645,12 @@ the datasheet generator, with their cause and fix.
        CSV row a corner.
      - The generator reads the CSV, takes the span that every corner holds
        and prints the table of the corners; a corner without a run fails.
+   * - The datasheet said that a code change settles within 200 ns, on the
+       figure settle_ns of ps_testmode (163 ns at most).
+     - settle_ns is the time until MON stays within 0.1 % of its reading
+       at the end of the same 200 ns dwell, so it cannot show what still
+       settles after 200 ns. With a 1 us dwell at ss_hot, MON 199 ns after a
+       code change was 0.07 to 0.15 % above its settled value.
+     - The datasheet, the README and the DC test mode notes give settle_ns
+       its reference, and the datasheet quotes the 1 us run. The monitor
+       error, at most 0.274 % at 199 ns, needs no circuit change.

@@ -850,17 +850,25 @@ def tester_section(context):
         add("The test-step transient through the logic (%s) takes the 16 steps of the first pass "
             "on TCK with a 200 ns dwell at %s, the change from MONI to MONQ at step 8 and the reset "
             "back to step 0 after MONQ included, from an operating point already in test mode. At "
-            "the end of each 200 ns dwell the monitor error is at most %s %%. From at most %s ns "
-            "after every change on, MON stays within 0.1 %% of its reading at the end of that "
-            "200 ns dwell. MON itself is then still approaching its settled value, on the tail of "
-            "the bias gate line. At slow process and 85 C it is not yet within 0.1 %% of that "
-            "value %d ns after a code change, so a reading taken later can differ from the "
-            "reading at %d ns by more than 0.1 %%. The rise of TEST itself was not simulated with "
-            "MON read."
+            "the end of each 200 ns dwell the monitor error is at most %s %%, and MON stays within "
+            "0.1 %% of its reading at the end of that dwell from %s ns after each change at the "
+            "latest. The rise of TEST itself was not simulated with MON read."
             % (TESTMODE_BENCH, series([where for where, _, _ in testmode]),
                number(max(error for _, error, _ in testmode)),
-               number(round(max(settle for _, _, settle in testmode))),
-               SETTLE_NS, SETTLE_NS))
+               number(round(max(settle for _, _, settle in testmode)))))
+    add("The reading at the end of a 200 ns dwell is not the settled value of MON. A hand run "
+        "of %s at ss_hot with a 1 us dwell in place of 200 ns (signoff sim with --at dwell=1u, "
+        "commit d55a8fc, 2026-12-22, on the same netlists), read step by step from its record "
+        "with the bench's own settling function against MON 1 ns before the end of the 1 us "
+        "dwell, gave these figures. 199 ns after each of the 14 ordinary code changes, MON was "
+        "0.07 to 0.15 %% above its settled value, and it stayed within 0.1 %% of that value only "
+        "from 139 to 268 ns after the edge on (step 8: 412 ns, step 0 after the reset: 379 ns), "
+        "as the tail of the bias gate line, whose time constant is about 150 ns, leads one to "
+        "expect. A reading taken later than %d ns can therefore differ from the reading at %d ns "
+        "by more than 0.1 %%. The monitor error stays far inside the limit: at most 0.274 %% "
+        "199 ns after an edge (step 8) and 0.215 %% at the end of the 1 us dwell. The same run "
+        "at tt stopped with timestep too small at 3.03 us, on the TCK edge of step 4."
+        % (TESTMODE_BENCH, SETTLE_NS, SETTLE_NS))
 
     add(heading("9.6 MON voltage range", "-"))
     if context["mon_range"]:

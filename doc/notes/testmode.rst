@@ -197,6 +197,12 @@ Sparse, 5 ns, rshunt 1e10                       through                 through 
 KLU, 10 ns, abstol 1e-9, itl4 50                0.63 us                 2.03 us                 0.44 us                 0.03 us
 ==============================================  ======================  ======================  ======================  ======================
 
+A hand run of ``ps_testmode`` with a 1 us dwell in place of 200 ns
+(``signoff sim`` with ``--at dwell=1u``, commit d55a8fc, the deck's own
+setting) ran through at ss_hot and stopped with timestep too small at tt at
+3.03 us, on the TCK edge of step 4, with the trouble reported at IREF. Its
+ss_hot figures are in the datasheet, Section 9.5.
+
 Every bench through the logic prints once, in its operating point, that
 ngspice's temperature limiting of the HBT self-heating received nan, and
 ngspice repairs such a nan only the first time in a process. With the

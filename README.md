@@ -133,6 +133,8 @@ The tree holds the following.
 
 The last whole CI run on a clean clone, of commit 69de0be with an empty HOME, took 1011 s wall on 8 cores and 92.9 CPU-minutes of user and system time (5443.1 s and 128.2 s, measured with GNU time around `.ci/run`), against the 100 CPU-minutes and 30 minutes that CI aims at. Every configuration ended SIGNOFF PASS; the macro's rows took 673 s of the wall time and its planted faults 108 s. On a machine with 2 cores the same work needs at least 46 minutes.
 
+The clean-clone CI run of commit d55a8fc, whose changes touch no simulated input, took 1731 s wall and 164.4 CPU-minutes (9741.6 s user and 123.2 s system) on an 8-core AMD EPYC of family 23, model 1, at 2.0 GHz. That is over the 100 CPU-minutes that CI aims at, and within the 240 CPU-minutes that 120 minutes on 2 cores allow. Every stage took 1.7 to 1.8 times as long as in the run of 69de0be (the macro's rows 1194 s against 673 s), so the CPU time depends on the machine by that much; every configuration again ended SIGNOFF PASS.
+
 Every operating point of the state benches is solved directly by Newton, from start levels that benches/fq_shifted_guess.inc gives the nodes that only off or PMOS devices set, the level shifters' inner nodes and every HBT's thermal node, from the state's controls, the supply and the temperature; each state resets the circuit so that its own levels apply. The largest count is 20 iterations (ps_ac). A reset of the macro deck costs about as much as an operating point, so ps_dc checks IREF 10 % low and high from one reset of each state. The forquad design notes, Sections 6 and 7, give the rounds that led there. The table gives the wall time of each bench, summed over its runs from the run folders (each run is one single-threaded ngspice process).
 
 | Bench | Runs in CI | Time of all runs | What one run does |
